@@ -1,0 +1,35 @@
+# ---------------------------------------------------------------------
+# prim_guardring.tcl    Test instance of the guardring primitive
+# ---------------------------------------------------------------------
+
+source [file join [file dirname [info script]] .. lib mildlatch.tcl]
+
+set margin 0.6
+
+load prim_guardring
+units internal
+
+# Device
+set rows [list [list [dict create kind unit name M1 device sky130_fd_pr__nfet_01v8 \
+                          w 0.42 l 0.15 left S right D gate G]]]
+set routed [mildlatch::route_rows $rows [dict create x0 0 y0 0 columns 0 keep {D G S}]]
+lassign [dict get $routed extent] x1 y1 x2 y2
+
+# Substrate ring
+set inside [list [expr {[mildlatch::um $x1] - $margin}] [expr {[mildlatch::um $y1] - $margin}] \
+                 [expr {[mildlatch::um $x2] + $margin}] [expr {[mildlatch::um $y2] + $margin}]]
+set inside [lmap v $inside {expr {round($v / 0.005) * 0.005}}]
+set ring [mildlatch::guardring prim_guardring_ring [dict create type p box $inside] SUB]
+mildlatch::place $ring ring 0 0
+
+# Ports
+set sites [dict get $routed sites]
+set index 1
+foreach port {D G S} {
+    mildlatch::top_port $port [lindex [dict get $sites $port] 0] $index
+    incr index
+}
+mildlatch::top_port SUB [lindex [mildlatch::port_sites $ring SUB] 0] $index
+
+mildlatch::write_cell prim_guardring [file join build gds]
+quit -noprompt

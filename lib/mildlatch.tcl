@@ -1,0 +1,19 @@
+# ---------------------------------------------------------------------
+# mildlatch.tcl    Loads the layout primitive library into Magic
+# ---------------------------------------------------------------------
+
+package provide mildlatch 1.0
+
+namespace eval mildlatch {
+    variable library [file dirname [file normalize [info script]]]
+}
+
+foreach part {params devices rows guardring diffpair} {
+    source [file join $mildlatch::library mildlatch $part.tcl]
+}
+
+# Magic draws in internal units of 5 nm here.
+if {[info commands box] ne ""} {
+    snap internal
+    units internal
+}

@@ -1,0 +1,90 @@
+# ---------------------------------------------------------------------
+# diffpair.tcl    Common-centroid matched pair with end dummies
+# ---------------------------------------------------------------------
+
+package provide mildlatch::diffpair 1.0
+
+# Draws a matched pair A, B in a new cell and returns the cell name.  A
+# has ports DA, GA, SA and B has DB, GB, SB; every terminal of the end
+# dummies is on DUMMY.  The ports are met2 tracks.
+proc mildlatch::diffpair {name parameters} {
+    set p [mildlatch::diffpair_check $parameters]
+    if {[lsearch [cellname list allcells] $name] >= 0} {
+        error "diffpair: cell $name exists already"
+    }
+    set device  [dict get $p device]
+    set w       [dict get $p w]
+    set l       [dict get $p l]
+    set dummies [dict get $p dummies]
+    set pattern [mildlatch::diffpair_pattern [dict get $p fingers] [dict get $p rows]]
+
+    # Rows of units
+    set rows {}
+    set index 0
+    foreach line $pattern {
+        set letters [concat [lrepeat $dummies D] [split $line ""] [lrepeat $dummies D]]
+        set count [llength $letters]
+        set items {}
+        set position 0
+        foreach letter $letters {
+            # Units left of the row centre put their source on the left, the
+            # others are mirrored, so each side sees the same drain shape.
+            set mirrored [expr {2 * $position >= $count}]
+            switch -- $letter {
+                A { set s SA; set d DA; set g GA }
+                B { set s SB; set d DB; set g GB }
+                D { set s DUMMY; set d DUMMY; set g DUMMY }
+            }
+            if {$mirrored} {
+                set left $d
+                set right $s
+            } else {
+                set left $s
+                set right $d
+            }
+            lappend items [dict create kind unit name "U${index}_$position" \
+                               device $device w $w l $l left $left right $right gate $g]
+            incr position
+        }
+        lappend rows $items
+        incr index
+    }
+
+    set parent [cellname list self]
+    load $name
+    units internal
+
+    set result [mildlatch::route_rows $rows [dict create x0 0 y0 0 columns 0 \
+                                                  keep {DA DB SA SB GA GB DUMMY}]]
+
+    # Ports in a fixed order
+    set index 1
+    set sites [dict get $result sites]
+    foreach port {DA GA SA DB GB SB DUMMY} {
+        if {![dict exists $sites $port]} {
+            error "diffpair: no track for port $port in $name"
+        }
+        set site [lindex [dict get $sites $port] 0]
+        mildlatch::add_port_site $name $port {*}$site
+        mildlatch::label_port $port {*}$site $index
+        incr index
+    }
+
+    if {$parent ne ""} {
+        load $parent
+    }
+    return $name
+}
+
+# Bounding box of a cell in internal units.
+proc mildlatch::cell_bbox {name} {
+    set parent [cellname list self]
+    load $name
+    select top cell
+    set bbox [lrange [box values] 0 3]
+    select clear
+    if {$parent ne ""} {
+        load $parent
+    }
+    return $bbox
+}
