@@ -183,11 +183,30 @@ proc mildlatch::row_terminals {row} {
             lappend terms [list [dict get $item $side] sd \
                 [expr {$ox + ($x1 + $x2) / 2}] [expr {$oy + $y1}] [expr {$oy + $y2}]]
         }
+        if {[mildlatch::tied_unit $item]} {
+            continue
+        }
         lassign [dict get $info gate] x1 y1 x2 y2
         lappend terms [list [dict get $item gate] gate \
             [expr {$ox + ($x1 + $x2) / 2}] [expr {$oy + $y1}] [expr {$oy + $y2}]]
     }
     return $terms
+}
+
+# A unit whose strips and gate share one net, such as an end dummy.
+proc mildlatch::tied_unit {item} {
+    expr {[dict get $item left] eq [dict get $item right] &&
+          [dict get $item left] eq [dict get $item gate]}
+}
+
+# Joins both strips and the gate pad of a tied unit with one piece of
+# metal1 over its top, so that it needs no gate track.
+proc mildlatch::tie_cap {info ox oy} {
+    lassign [dict get $info left]  lx1 ly1 lx2 ly2
+    lassign [dict get $info right] rx1 ry1 rx2 ry2
+    lassign [dict get $info gate]  gx1 gy1 gx2 gy2
+    mildlatch::rect metal1 [expr {$ox + $lx1}] [expr {$oy + min($ly2, $ry2) - 20}] \
+        [expr {$ox + $rx2}] [expr {$oy + $gy2}]
 }
 
 # Macro port tracks of a placed row, relative to the row's body bottom.
@@ -302,13 +321,32 @@ proc mildlatch::route_rows {rows options} {
     set y0      [dict get $options y0]
     set columns [dict get $options columns]
     set rails   [expr {[dict exists $options rails] ? [dict get $options rails] : {}}]
+    set rail_nets [expr {[dict exists $options rail_nets] ? [dict get $options rail_nets] : {}}]
+    foreach net $rail_nets {
+        dict set rails $net {}
+    }
     set keep    [expr {[dict exists $options keep] ? [dict get $options keep] : {}}]
 
-    # Placement along x
+    # Placement along x, each row centred on the widest when asked
     set placed {}
     foreach row $rows {
         lappend placed [mildlatch::row_place $row $x0]
     }
+    if {[dict exists $options center] && [dict get $options center]} {
+        set widest 0
+        foreach row $placed {
+            lassign [mildlatch::row_extent $row] ex1 ex2
+            set widest [expr {max($widest, $ex2 - $ex1)}]
+        }
+        set centred {}
+        foreach row $rows old $placed {
+            lassign [mildlatch::row_extent $old] ex1 ex2
+            set shift [expr {(($widest - ($ex2 - $ex1)) / 2 / 5) * 5}]
+            lappend centred [mildlatch::row_place $row [expr {$x0 + $shift}]]
+        }
+        set placed $centred
+    }
+    set gaps [expr {[dict exists $options gaps] ? [dict get $options gaps] : {}}]
 
     # Terminals and regions
     set regions {}
@@ -358,6 +396,14 @@ proc mildlatch::route_rows {rows options} {
     set xmin [lindex [lsort -integer -index 0 $extents] 0 0]
     set xmax [lindex [lsort -integer -decreasing -index 1 $extents] 0 1]
     set dmax [lindex [lsort -integer -decreasing -index 4 $extents] 0 4]
+
+    # Rails run out to the ring's centre lines beside the rows.
+    if {[llength $rail_nets] > 0} {
+        set offset [dict get $options rail_offset]
+        foreach net $rail_nets {
+            dict set rails $net [list [expr {$xmin - $offset}] [expr {$xmax + $offset}]]
+        }
+    }
 
     set column_x [dict create]
     if {$columns} {
@@ -513,7 +559,7 @@ proc mildlatch::route_rows {rows options} {
         }
         set sd_first [expr {$sd_top - $via1_long}]
         set sd_last  [expr {$sd_first - ($sd_slots - 1) * $track_pitch}]
-        set gate_first [expr {$gate_top + 40}]
+        set gate_first [expr {$gate_top + 10}]
         set gate_last  [expr {$gate_first + ($gate_slots - 1) * $track_pitch}]
 
         set bottom $body_bottom
@@ -523,6 +569,10 @@ proc mildlatch::route_rows {rows options} {
         set row_top $top
         if {$gate_slots > 0} {
             set row_top [expr {max($row_top, $gate_last + $via1_long)}]
+        }
+        set row_number [llength $row_y]
+        if {[dict exists $gaps $row_number]} {
+            incr y [mildlatch::iu [dict get $gaps $row_number]]
         }
         set base [expr {$y - $bottom}]
         lappend row_y $base
@@ -539,6 +589,9 @@ proc mildlatch::route_rows {rows options} {
                 set info [dict get $item info]
                 set oy [expr {$base - [lindex [dict get $info diff] 1]}]
                 mildlatch::place [dict get $info cell] [dict get $item name] $ox $oy
+                if {[mildlatch::tied_unit $item]} {
+                    mildlatch::tie_cap $info $ox $oy
+                }
             } else {
                 set oy [expr {$base - [lindex [dict get $item bbox] 1]}]
                 mildlatch::place [dict get $item cell] [dict get $item name] $ox $oy
@@ -634,7 +687,12 @@ proc mildlatch::route_rows {rows options} {
     if {!$columns && [dict size $column_x] > 0} {
         set jx_max [expr {max($xmax, [tcl::mathfunc::max {*}[dict values $column_x]] + $via1_long)}]
     }
-    return [dict create rows $placed row_y $row_y sites $sites columns $column_x \
+    set bounds {}
+    foreach geometry $row_geometry base $row_y {
+        lassign $geometry sd_first gate_first bottom row_top
+        lappend bounds [list [expr {$base + $bottom}] [expr {$base + $row_top}]]
+    }
+    return [dict create rows $placed row_y $row_y bounds $bounds sites $sites columns $column_x rails $rails \
                 extent [list $xmin $y0 $jx_max $ytop]]
 }
 
