@@ -250,7 +250,7 @@ that is more than the limit allows.
 The port table of puf_sa now states this load as the maximum on Q. The
 decision, power-up and array benches must load Q with it. None of these benches
 is built yet, so the case stands on the pending list as the project row
-puf_sa_own:q_load. The decision and power-up benches come with step 2 and the
+mildlatch:q_load. The decision and power-up benches come with step 2 and the
 array bench with step 3. The speed-up of the logic path that R10 asks for must
 be judged with this load in place.
 
@@ -269,7 +269,7 @@ The offset bench must set the hold latch to a known bit before each
 comparison, find the offset once with a held 1 and once with a held 0, and
 print the value of larger magnitude with its sign. The bench is not built yet,
 so the case stands on the pending list as the project row
-puf_sa_own:offset_held_bit. Measuring both held bits doubles the comparisons of
+mildlatch:offset_held_bit. Measuring both held bits doubles the comparisons of
 the offset bench and of the half-width fault, so the timing of one offset
 sample in step 2 (R5) must be taken with the held-bit comparisons in place.
 
@@ -288,10 +288,10 @@ table below until their benches are built and pass.
      - Benches
      - State
    * - 1
-     - puf_sa_own:q_load
+     - mildlatch:q_load
      - decision and power-up (step 2), array (step 3)
      - Open, bench not built yet.
    * - 2
-     - puf_sa_own:offset_held_bit
+     - mildlatch:offset_held_bit
      - offset (step 2)
      - Open, bench not built yet.

@@ -2,7 +2,6 @@
 # prim_diffpair.tcl    Test instance of the diffpair primitive
 # ---------------------------------------------------------------------
 
-source [file join [file dirname [info script]] .. lib mildlatch.tcl]
 
 set margin 0.6
 
@@ -41,4 +40,3 @@ foreach port {DA GA SA DB GB SB} {
 mildlatch::top_port WELL [lindex [mildlatch::port_sites $ring WELL] 0] $index
 
 mildlatch::write_cell prim_diffpair [file join build gds]
-quit -noprompt

@@ -2,7 +2,6 @@
 # prim_guardring.tcl    Test instance of the guardring primitive
 # ---------------------------------------------------------------------
 
-source [file join [file dirname [info script]] .. lib mildlatch.tcl]
 
 set margin 0.6
 
@@ -32,4 +31,3 @@ foreach port {D G S} {
 mildlatch::top_port SUB [lindex [mildlatch::port_sites $ring SUB] 0] $index
 
 mildlatch::write_cell prim_guardring [file join build gds]
-quit -noprompt

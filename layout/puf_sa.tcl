@@ -2,7 +2,6 @@
 # puf_sa.tcl    Layout of the puf_sa sense amplifier
 # ---------------------------------------------------------------------
 
-source [file join [file dirname [info script]] .. lib mildlatch.tcl]
 
 # ---------------------------------------------------------------------
 # Settings
@@ -100,8 +99,6 @@ set routed [mildlatch::route_rows \
          keep {BL BLB RST SAE Q} gaps [dict create 2 $between]]]
 
 lassign [dict get $routed extent] x1 y1 x2 y2
-puts "EXTENT [dict get $routed extent]"
-puts "BOUNDS [dict get $routed bounds]"
 set bounds [dict get $routed bounds]
 set nmos_top [lindex $bounds 1 1]
 set pmos_bottom [lindex $bounds 2 0]
@@ -157,4 +154,3 @@ foreach net {DA DB LA LB} {
 }
 
 mildlatch::write_cell puf_sa [file join build gds]
-quit -noprompt

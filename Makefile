@@ -1,0 +1,56 @@
+# ---------------------------------------------------------------------
+# Makefile    Layouts, netlists and sign-off of puf_sa
+# ---------------------------------------------------------------------
+
+PDK_ROOT  ?= /opt/pdk
+PDK       ?= sky130A
+MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS     := puf_sa prim_diffpair prim_guardring
+LIBRARY   := lib/mildlatch.tcl $(wildcard lib/mildlatch/*.tcl) layout/build.tcl
+
+GDS       := $(CELLS:%=build/gds/%.gds)
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+
+export PDK_ROOT PDK
+
+.PHONY: all layout netlist signoff clean
+
+all: signoff
+
+# ---------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl $(LIBRARY)
+	@mkdir -p build/gds build/log
+	$(MAGIC) layout/build.tcl $< > build/log/$*.layout.log 2>&1 \
+	    || { tail -20 build/log/$*.layout.log; exit 1; }
+
+# ---------------------------------------------------------------------
+# Netlists
+# ---------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+build/netlist/puf_sa.spice: xschem/puf_sa.sch xschem/netlist.sh
+	xschem/netlist.sh $< $@
+
+build/netlist/%.spice: xschem/primitives/%.sch xschem/primitives/diffpair.sch \
+                       xschem/primitives/guardring.sch xschem/netlist.sh
+	xschem/netlist.sh $< $@
+
+# ---------------------------------------------------------------------
+# Sign-off
+# ---------------------------------------------------------------------
+
+signoff: layout netlist
+	signoff run signoff/puf_sa.toml
+
+clean:
+	rm -rf build
+
+include tests/test.mk
