@@ -4,6 +4,11 @@
 
 package provide mildlatch::diffpair 1.0
 
+namespace eval mildlatch {
+    # Placed units of each drawn pair: cell -> list of {letter x y}
+    variable unit_places [dict create]
+}
+
 # Draws a matched pair A, B in a new cell and returns the cell name.  A
 # has ports DA, GA, SA and B has DB, GB, SB; every terminal of the end
 # dummies is on DUMMY.  The ports are met2 tracks.
@@ -42,7 +47,7 @@ proc mildlatch::diffpair {name parameters} {
                 set left $s
                 set right $d
             }
-            lappend items [dict create kind unit name "U${index}_$position" \
+            lappend items [dict create kind unit name "U${index}_$position" letter $letter \
                                device $device w $w l $l left $left right $right gate $g]
             incr position
         }
@@ -56,6 +61,15 @@ proc mildlatch::diffpair {name parameters} {
 
     set result [mildlatch::route_rows $rows [dict create x0 0 y0 0 columns 0 \
                                                   keep {DA DB SA SB GA GB DUMMY}]]
+
+    # Unit centres by letter
+    set places {}
+    foreach row [dict get $result rows] base [dict get $result row_y] {
+        foreach item $row {
+            lappend places [list [dict get $item letter] [dict get $item ox] $base]
+        }
+    }
+    dict set mildlatch::unit_places $name $places
 
     # Ports in a fixed order
     set index 1

@@ -266,6 +266,14 @@ proc mildlatch::pack_tracks {intervals {reserved {}}} {
     set spacing 40
     set slots $reserved
     set result {}
+    foreach interval $intervals {
+        if {[llength $interval] != 3
+            || ![string is integer -strict [lindex $interval 1]]
+            || ![string is integer -strict [lindex $interval 2]]
+            || [lindex $interval 1] > [lindex $interval 2]} {
+            error "mildlatch: a track must be {net x1 x2} with x1 <= x2, got {$interval}"
+        }
+    }
     foreach interval [lsort -integer -index 1 $intervals] {
         lassign $interval net x1 x2
         set slot 0
@@ -495,11 +503,11 @@ proc mildlatch::route_rows {rows options} {
         set by_region [dict create sd {} gate {}]
         foreach term $terms {
             lassign $term net kind x ylo yhi
-            if {$net eq ""} {
-                continue
+            if {$net ne ""} {
+                dict update by_region $kind region {
+                    dict lappend region $net $x
+                }
             }
-            dict set by_region $kind [dict merge [dict get $by_region $kind] \
-                [dict create $net [concat [expr {[dict exists [dict get $by_region $kind] $net] ? [dict get [dict get $by_region $kind] $net] : {}}] [list $x]]]]
         }
         set tracks [dict create]
         foreach kind {sd gate} {
