@@ -13,7 +13,9 @@ MISP MISN
 MT[3:0]
 M1[3:0] M2[3:0]
 MDUM[1:0]
-M3 M4 M5 M6
+MDUMP[1:0] MDUMN[1:0]
+M3[1:0] M4[1:0]
+M5[1:0] M6[1:0]
 MR1 to MR4
 MSETP1/2 MSETN1/2
 MRESETP1/2 MRESETN1/2
@@ -23,7 +25,9 @@ enable inverter
 tail switch
 input pair
 input pair dummies
-cross-coupled latch
+latch pair dummies
+cross-coupled PMOS
+cross-coupled NMOS
 internal node reset
 hold latch set gate
 hold latch reset gate
@@ -173,6 +177,16 @@ N 1300 120 1320 120 {lab=HQB}
 N 1300 -40 1300 40 {lab=HQB}
 N 1300 40 1300 120 {lab=HQB}
 N 1260 40 1300 40 {lab=HQB}
+N 1120 -530 1120 -510 {lab=VDD}
+N 1060 -480 1080 -480 {lab=VDD}
+N 1120 -450 1120 -430 {lab=VDD}
+N 1120 -480 1130 -480 {lab=VDD}
+N 1130 -510 1130 -480 {lab=VDD}
+N 1120 -370 1120 -350 {lab=VSS}
+N 1060 -320 1080 -320 {lab=VSS}
+N 1120 -290 1120 -270 {lab=VSS}
+N 1120 -320 1130 -320 {lab=VSS}
+N 1130 -350 1130 -320 {lab=VSS}
 C {ipin.sym} -400 -800 0 0 {name=p1 lab=BL}
 C {ipin.sym} -400 -760 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -400 -720 0 0 {name=p3 lab=RST}
@@ -282,8 +296,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -480 0 0 {name=M3
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -480 0 0 {name=M3[1:0]
+W=1
 L=0.5
 nf=1
 mult=1
@@ -296,8 +310,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 600 -320 0 0 {name=M5
-W=2
+C {sky130_fd_pr/nfet_01v8.sym} 600 -320 0 0 {name=M5[1:0]
+W=1
 L=0.5
 nf=1
 mult=1
@@ -333,8 +347,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -480 0 0 {name=M4
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -480 0 0 {name=M4[1:0]
+W=1
 L=0.5
 nf=1
 mult=1
@@ -347,8 +361,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 900 -320 0 0 {name=M6
-W=2
+C {sky130_fd_pr/nfet_01v8.sym} 900 -320 0 0 {name=M6[1:0]
+W=1
 L=0.5
 nf=1
 mult=1
@@ -632,3 +646,39 @@ C {lab_pin.sym} 1360 170 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1370 90 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1440 40 0 1 {name=l87 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1260 40 0 0 {name=l88 sig_type=std_logic lab=HQB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -480 0 0 {name=MDUMP[1:0]
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -530 0 0 {name=l89 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 -480 0 0 {name=l90 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 -430 0 0 {name=l91 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1130 -510 0 1 {name=l92 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -320 0 0 {name=MDUMN[1:0]
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -370 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 -320 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 -270 0 0 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1130 -350 0 1 {name=l96 sig_type=std_logic lab=VSS}

@@ -1,0 +1,69 @@
+# mild-latch
+
+mild-latch is the read path of a soft-breakdown PUF array on SKY130 1.8 V devices, together with the Magic Tcl library of layout primitives that draws it. Its one block, `puf_sa`, is the sense amplifier of a column. It integrates the cell currents of a bitline pair on the bitline capacitance and resolves the difference into a bit with a PMOS-input StrongARM latch and a NOR2 hold latch. It has no bias, no reference and no static current path, so it is ready as soon as its supply is up and draws only leakage between reads.
+
+## 1 Sign-off
+
+The project is judged by the `signoff` command, which must be on PATH. It checks DRC, LVS and extraction of every listed layout, runs the benches of the specification at every corner on the extracted netlists, and plants the project's faults. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failing items, each of which stands on `signoff/pending` with its reason.
+
+The specification's limits are locked in `signoff/puf_sa.limits.toml`, a copy of the shared lock that is never edited here. `signoff/puf_sa.toml` includes it and names the layouts, schematics, benches and faults.
+
+## 2 Tools
+
+The tools below are used. The machine image provides every one of them, and `.ci/run` installs the small Debian packages (make, Tcl with tcllib, patch) where they are missing.
+
+| Tool | Use |
+|---|---|
+| signoff | sign-off of layouts, figures and faults |
+| Magic 8.3 | layout generation through the kit's device generator, DRC and extraction |
+| netgen | LVS, run by signoff |
+| KLayout | the kit's DRC deck, run by signoff, and layout pictures |
+| xschem | symbols, schematics and their netlists |
+| ngspice | the benches |
+| Tcl 8.6 with tcllib | the layout library and the own tests (tcltest) |
+| GNU make | the build |
+
+The process kit is sky130A under `PDK_ROOT` (default `/opt/pdk`).
+
+## 3 Commands
+
+The main job builds every layout and netlist from source and then signs them off.
+
+    make
+
+The own tests of the layout library run with the command below. It prints one closing line, `N passed, N failed`, and fails on any failure that is not listed in `tests/known_misses.txt`.
+
+    make test
+
+`make layout` builds only the GDS files, which is the build step of a planted fault. `.ci/run` runs `make test`, then `make`, prints `signoff/pending`, and fails unless the sign-off verdict is PASS or OPEN. It runs with an empty HOME.
+
+## 4 The block
+
+The ports of `puf_sa` are listed in the table below.
+
+| Port | Direction | Function |
+|---|---|---|
+| BL, BLB | analog in | bitline pair of one column |
+| RST | in | high: bitlines and latch reset |
+| SAE | in | high: latch evaluates |
+| Q | out | the bit, held until the next evaluation; at most 10 fF of load |
+| VDD, VSS | supply | 1.8 V nominal; VSS is also the substrate tap |
+
+The load on Q covers the input of a scan flip-flop and its wire. The decision, power-up and array benches will carry this load when they are built. The latch outputs (LA, LB) and the input-pair drains (DA, DB) are labelled in the top cell for the benches.
+
+The layout has two guard rings, which are the only taps of the block. A p+ ring encloses the NMOS devices and an n+ ring in one n-well encloses the PMOS devices. The input pair and both cross-coupled pairs are common-centroid rows with end dummies drawn by the diffpair primitive.
+
+## 5 Repository
+
+The folders of the project are listed below.
+
+| Folder | Contents |
+|---|---|
+| lib/ | the Magic Tcl primitive library (`lib/mildlatch.tcl` loads it) |
+| layout/ | one Magic Tcl build script per cell, and the batch wrapper `build.tcl` |
+| xschem/ | symbols and schematics of puf_sa and the primitives, and `netlist.sh` |
+| signoff/ | the configuration, the locked limits copy and the pending list |
+| doc/ | the design review record and the library manual |
+| tests/ | own tests, tests/cases (inputs written here), tests/fixtures (files taken from elsewhere), tests/faults (planted patches) |
+
+The benches, the cell model, the behavioural model and the LEF views will get the folders benches/, model/, verilog/ and lef/ when they are built. Everything under `build/` is generated and is never committed, nor are GDS files, waveforms or extraction output.
