@@ -2,8 +2,10 @@
 # Makefile    Layouts, netlists and sign-off of puf_sa
 # ---------------------------------------------------------------------
 
-PDK_ROOT  ?= /opt/pdk
 PDK       ?= sky130A
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; it must name the folder that holds $(PDK))
+endif
 MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 

@@ -6,7 +6,8 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
-set pdk     [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+# Without PDK_ROOT every case below fails on the missing rc file.
+set pdk     [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
 set magicrc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
 
 # ---------------------------------------------------------------------

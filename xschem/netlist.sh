@@ -28,7 +28,8 @@ case $schematic in
     *)     fail "$schematic is not a .sch file" ;;
 esac
 
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+export PDK_ROOT
 export PDK=${PDK:-sky130A}
 rcfile=$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc
 [ -f "$rcfile" ] || fail "no xschemrc at $rcfile"

@@ -327,20 +327,8 @@ proc mildlatch::guardring_check {parameters} {
         }
     }
     lassign $box x1 y1 x2 y2
-    if {$x1 <= $x2} {
-        set llx $x1
-        set urx $x2
-    } else {
-        set llx $x2
-        set urx $x1
-    }
-    if {$y1 <= $y2} {
-        set lly $y1
-        set ury $y2
-    } else {
-        set lly $y2
-        set ury $y1
-    }
+    lassign [lsort -real [list $x1 $x2]] llx urx
+    lassign [lsort -real [list $y1 $y2]] lly ury
     if {[Below [expr {$urx - $llx}] $ring_inside]} {
         Fail guardring "box must be at least $ring_inside um wide inside,\
                 got {$box}"

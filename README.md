@@ -23,7 +23,7 @@ The tools below are used. The machine image provides every one of them, and `.ci
 | Tcl 8.6 with tcllib | the layout library and the own tests (tcltest) |
 | GNU make | the build |
 
-The process kit is sky130A under `PDK_ROOT` (default `/opt/pdk`).
+The process kit is sky130A under the folder that `PDK_ROOT` names, which must be set.
 
 ## 3 Commands
 
