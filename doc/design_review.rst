@@ -247,7 +247,8 @@ its wire add about 10 fF, and that this load adds about 0.5 ns to the decision
 time at that corner. Added to the upper end of the review's schematic figure,
 that is more than the limit allows.
 
-The port table of puf_sa now states this load as the maximum on Q. The
+The port table of puf_sa in Section 4 of the mild-latch read-me now states this
+load as the maximum on Q. The
 decision, power-up and array benches must load Q with it. None of these benches
 is built yet, so the case stands on the pending list as the project row
 mildlatch:q_load. The decision and power-up benches come with step 2 and the
