@@ -2,14 +2,14 @@
 # Makefile    Layouts, netlists and sign-off of puf_sa
 # ---------------------------------------------------------------------
 
-PDK       ?= sky130A
+PDK       := sky130A
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set; it must name the folder that holds $(PDK))
 endif
 MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS     := puf_sa prim_diffpair prim_guardring
+CELLS     := puf_sa prim_diffpair prim_diffpair_rows2 prim_guardring
 LIBRARY   := lib/mildlatch.tcl $(wildcard lib/mildlatch/*.tcl) layout/build.tcl
 
 GDS       := $(CELLS:%=build/gds/%.gds)
@@ -38,10 +38,12 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY)
 
 netlist: $(NETLISTS)
 
+build/gds/prim_diffpair_rows2.gds: layout/prim_diffpair.tcl
+
 build/netlist/puf_sa.spice: xschem/puf_sa.sch xschem/netlist.sh
 	xschem/netlist.sh $< $@
 
-build/netlist/%.spice: xschem/primitives/%.sch xschem/primitives/diffpair.sch \
+build/netlist/%.spice: xschem/primitives/%.sch $(wildcard xschem/primitives/diffpair*.sch) \
                        xschem/primitives/guardring.sch xschem/netlist.sh
 	xschem/netlist.sh $< $@
 

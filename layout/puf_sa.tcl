@@ -96,6 +96,7 @@ set routed [mildlatch::route_rows \
     [list $row_nmos $row_latch_n $row_latch_p $row_input $row_pmos] \
     [dict create x0 0 y0 0 columns 1 center 1 \
          rail_nets {VDD VSS} rail_offset $ring_offset \
+         rail_rows {VSS {0 1} VDD {2 3 4}} \
          keep {BL BLB RST SAE Q} gaps [dict create 2 $between]]]
 
 lassign [dict get $routed extent] x1 y1 x2 y2

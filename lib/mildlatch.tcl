@@ -14,6 +14,6 @@ foreach part {params devices rows guardring diffpair} {
 
 # Magic draws in internal units of 5 nm here.
 if {[info commands box] ne ""} {
-    snap internal
     units internal
+    snap internal
 }

@@ -80,7 +80,7 @@ proc refusal_of {label} {
 
 test probe-ran {the probe script ran to its end in Magic} -body {
     list $probe_status [llength $drawn]
-} -result {0 6}
+} -result {0 7}
 
 foreach {label pattern} {
     fingers3  {diffpair: fingers must be an even integer of at least 2, got 3 | new cells: 0}
@@ -92,6 +92,9 @@ foreach {label pattern} {
     ringtype  {guardring: type must be p or n, got q | new cells: 0}
     ringkit   {guardring: kit must be sky130A, got nokit | new cells: 0}
     ringbox   {guardring: box must be at least 1.0 um wide inside* | new cells: 0}
+    unitsize    {unit M1: w must be at least 0.42 um for sky130_fd_pr__nfet_01v8, got 0.3 | new cells: 0}
+    unitmissing {unit: l is missing from * | new cells: 0}
+    railrow     {mildlatch: rail VSS has a terminal in row 1, outside its rows 0 | new cells: 0}
 } {
     test refused-$label "bad parameters ($label) stop with a clear error and no cell" -body {
         string match $pattern [refusal_of $label]
@@ -134,6 +137,10 @@ test ports-diffpair {a drawn pair has the seven ports in order} -body {
 test ports-guardring {a drawn ring has its one tap port} -body {
     lindex [probe_lines $probe_output PORTS] 1
 } -result {ring_n TAP}
+
+test ports-no-dummies {a pair drawn without dummies has no DUMMY port} -body {
+    lindex [probe_lines $probe_output PORTS] 2
+} -result {pair_nodummy DA GA SA DB GB SB}
 
 # ---------------------------------------------------------------------
 # Build wrapper

@@ -11,7 +11,8 @@ namespace eval mildlatch {
 
 # Draws a matched pair A, B in a new cell and returns the cell name.  A
 # has ports DA, GA, SA and B has DB, GB, SB; every terminal of the end
-# dummies is on DUMMY.  The ports are met2 tracks.
+# dummies is on DUMMY, a port only when there are dummies.  The ports are
+# met2 tracks.
 proc mildlatch::diffpair {name parameters} {
     set p [mildlatch::diffpair_check $parameters]
     if {[lsearch [cellname list allcells] $name] >= 0} {
@@ -71,10 +72,30 @@ proc mildlatch::diffpair {name parameters} {
     }
     dict set mildlatch::unit_places $name $places
 
+    # One well over both rows
+    if {[dict get [mildlatch::device_limits $device] well] eq "n"} {
+        set well ""
+        foreach row [dict get $result rows] base [dict get $result row_y] {
+            foreach item $row {
+                set info [dict get $item info]
+                lassign [dict get $info bbox] bx1 by1 bx2 by2
+                set oy [expr {$base - [lindex [dict get $info diff] 1]}]
+                set box [list [expr {[dict get $item ox] + $bx1}] [expr {$oy + $by1}] \
+                              [expr {[dict get $item ox] + $bx2}] [expr {$oy + $by2}]]
+                set well [expr {$well eq "" ? $box : [mildlatch::bbox_union $well $box]}]
+            }
+        }
+        mildlatch::rect nwell {*}$well
+    }
+
     # Ports in a fixed order
+    set ports {DA GA SA DB GB SB}
+    if {$dummies > 0} {
+        lappend ports DUMMY
+    }
     set index 1
     set sites [dict get $result sites]
-    foreach port {DA GA SA DB GB SB DUMMY} {
+    foreach port $ports {
         if {![dict exists $sites $port]} {
             error "diffpair: no track for port $port in $name"
         }

@@ -206,6 +206,29 @@ proc mildlatch::device_limits {device {primitive device_limits}} {
 }
 
 # ---------------------------------------------------------------------
+# Loose units
+# ---------------------------------------------------------------------
+
+# A transistor unit given straight to the row router.
+proc mildlatch::unit_check {item} {
+    variable gate_maximum
+
+    foreach key {name device w l left right gate} {
+        if {![dict exists $item $key]} {
+            Fail unit "$key is missing from {$item}"
+        }
+    }
+    set name   [dict get $item name]
+    set device [DeviceName "unit $name" [dict get $item device]]
+    set limits [device_limits $device "unit $name"]
+    CheckMeasure "unit $name" w [dict get $item w] \
+            [dict get $limits wmin] $gate_maximum " for $device"
+    CheckMeasure "unit $name" l [dict get $item l] \
+            [dict get $limits lmin] $gate_maximum " for $device"
+    return $item
+}
+
+# ---------------------------------------------------------------------
 # Differential pair
 # ---------------------------------------------------------------------
 

@@ -124,6 +124,7 @@ proc mildlatch::row_place {items x0} {
                 continue
             }
             unit {
+                mildlatch::unit_check $item
                 set info [mildlatch::unit [dict get $item device] \
                               [dict get $item w] [dict get $item l]]
                 set class [list [dict get $info well] [dict get $info implant]]
@@ -259,12 +260,12 @@ proc mildlatch::row_extent {row} {
 # Track packing
 # ---------------------------------------------------------------------
 
-# Left-edge packing of intervals {net x1 x2} into slots.  Intervals of
-# one net may share a slot only when they overlap; each interval is
-# kept whole.  Returns a list of {net x1 x2 slot}.
-proc mildlatch::pack_tracks {intervals {reserved {}}} {
+# Left-edge packing of intervals {net x1 x2} into slots.  Two intervals
+# share a slot only when they lie at least 40 units (0.2 um) apart; each
+# interval is kept whole.  Returns a list of {net x1 x2 slot}.
+proc mildlatch::pack_tracks {intervals} {
     set spacing 40
-    set slots $reserved
+    set slots {}
     set result {}
     foreach interval $intervals {
         if {[llength $interval] != 3
@@ -308,13 +309,22 @@ proc mildlatch::pack_tracks {intervals {reserved {}}} {
 
 # Places and routes rows of units in the edit cell.
 #   rows     list of rows (bottom row first) as given to row_place
-#   options  dict: x0, y0, columns (1: met3 columns join the regions of
-#            a net; 0: met1 jumpers beside the rows), rails (net ->
-#            {x_left x_right}: tracks of that net run to both x and end
-#            in a via1 there), keep (nets that need a track even with
-#            one terminal)
-# Returns a dict: rows (placed), extent {x1 y1 x2 y2}, sites (net ->
-# list of {layer x1 y1 x2 y2}) and columns (net -> x).
+#   options  dict with the keys below
+#     x0, y0           lower left corner of the rows
+#     columns          1: met3 columns join the regions of a net;
+#                      0: met1 jumpers beside the rows
+#     center           1: each row is centred on the widest
+#     gaps             row index -> extra space in um below that row
+#     keep             nets that need a track even with one terminal
+#     rails            net -> {x_left x_right}: tracks of that net run
+#                      to both x and end in a via1 there
+#     rail_nets        nets whose rails run rail_offset outside the rows
+#     rail_offset      distance of those rails from the rows
+#     rail_rows        net -> row indexes where its rail may be used
+#     blocked_columns  x positions where no met3 column may go
+# Returns a dict: rows (placed), row_y, bounds, extent {x1 y1 x2 y2},
+# sites (net -> list of {layer x1 y1 x2 y2}), columns (net -> x) and
+# rails (net -> {x_left x_right}).
 proc mildlatch::route_rows {rows options} {
     variable track_pitch
     variable track_half
@@ -376,6 +386,22 @@ proc mildlatch::route_rows {rows options} {
         }
         lappend regions [list $terms $macros]
         incr row_index
+    }
+
+    # Both rings share the rail x positions, so a rail net in a row of
+    # the other ring would short the supplies through a rail via.
+    if {[dict exists $options rail_rows]} {
+        dict for {net allowed} [dict get $options rail_rows] {
+            if {![dict exists $net_points $net]} {
+                continue
+            }
+            foreach point [dict get $net_points $net] {
+                if {[lindex $point 0] ni $allowed} {
+                    error "mildlatch: rail $net has a terminal in row [lindex $point 0],\
+                        outside its rows $allowed"
+                }
+            }
+        }
     }
 
     # Nets that need joining across regions

@@ -42,6 +42,21 @@ foreach {fingers rows} {2 1  4 1  2 2  4 2  6 2} {
     }
 }
 attempt ring_n {mildlatch::guardring ring_n {type n box {0 0 3 2}}}
+attempt nodummy {mildlatch::diffpair pair_nodummy {device nfet_01v8 w 0.42 l 0.15 fingers 2 dummies 0}}
+
+# Loose units and rails
+proc loose {name w l left right gate} {
+    dict create kind unit name $name device nfet_01v8 w $w l $l left $left right $right gate $gate
+}
+load probe_rows
+attempt unitsize {mildlatch::route_rows [list [list [loose M1 0.3 0.15 A B C]]] \
+                      {x0 0 y0 0 columns 0 keep {A B C}}}
+attempt unitmissing {mildlatch::route_rows [list [list {kind unit name M2 device nfet_01v8 w 0.42}]] \
+                         {x0 0 y0 0 columns 0}}
+attempt railrow {mildlatch::route_rows [list [list [loose M3 0.42 0.15 A VSS C]] \
+                                           [list [loose M4 0.42 0.15 VSS B C]]] \
+                     {x0 0 y0 0 columns 1 keep {A B C} rail_nets VSS rail_offset 100 rail_rows {VSS 0}}}
 puts "PORTS pair_4_1 [mildlatch::ports_of pair_4_1]"
 puts "PORTS ring_n [mildlatch::ports_of ring_n]"
+puts "PORTS pair_nodummy [mildlatch::ports_of pair_nodummy]"
 quit -noprompt
