@@ -116,8 +116,8 @@ of mild-latch architecture that now carries the fix.
      - high
      - The primitive instances are [[cell]] entries of signoff/puf_sa.toml,
        and the primitives' own locked limits file was removed (Section 2.1).
-     - The drc and lvs items of the cells prim_diffpair and prim_guardring in
-       signoff/puf_sa.toml. The mirror and tile instances join them in
+     - The drc and lvs items of the cells prim_diffpair, prim_diffpair_rows2
+       and prim_guardring in signoff/puf_sa.toml. The mirror and tile instances join them in
        step 3.
      - Covered, run by CI.
    * - R4
