@@ -64,6 +64,6 @@ The folders of the project are listed below.
 | xschem/ | symbols and schematics of puf_sa and the primitives, and `netlist.sh` |
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | doc/ | the design review record and the library manual |
-| tests/ | own tests, tests/cases (inputs written here), tests/fixtures (files taken from elsewhere), tests/faults (planted patches) |
+| tests/ | own tests, tests/cases (inputs written here) and tests/faults (planted patches); files taken from elsewhere will go to tests/fixtures |
 
 The benches, the cell model, the behavioural model and the LEF views will get the folders benches/, model/, verilog/ and lef/ when they are built. Everything under `build/` is generated and is never committed, nor are GDS files, waveforms or extraction output.
