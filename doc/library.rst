@@ -32,7 +32,10 @@ plan in mild-latch architecture, Section 2.
 
 The library is split into the files given in the table below.
 lib/mildlatch.tcl sources the other five in the order of the table and then
-sets Magic to internal units.
+sets Magic's units and then its snap to internal units. When snap internal
+comes first, Magic changes the units with it and warns that this usage is
+deprecated, so setting the units first keeps that warning out of the build
+logs.
 
 .. list-table:: Files of the library
    :header-rows: 1
@@ -45,8 +48,8 @@ sets Magic to internal units.
        when it runs inside Magic.
    * - lib/mildlatch/params.tcl
      - Defaults and checks of every primitive, the device table, the
-       common-centroid patterns and the grid and kit checks. It uses no Magic
-       command, so it loads in a plain tclsh.
+       common-centroid patterns, the grid and kit checks and the check of
+       loose units. It uses no Magic command, so it loads in a plain tclsh.
    * - lib/mildlatch/devices.tcl
      - Conversion between um and internal units, painting of rectangles and
        the transistor unit drawn by the kit's generator.
@@ -115,8 +118,10 @@ placer uses them to keep units of different kinds apart (Section 5.3).
 
 Each layout cell is built by its own script under layout/, run by the build
 wrapper layout/build.tcl in batch Magic with the kit's rc file. The Makefile
-runs the command below for each cell, from the project root. PDK_ROOT must
-name the folder that holds sky130A, and make stops when it is not set.
+runs the command below for each cell, from the project root. It fixes the kit
+with PDK := sky130A, so a PDK set in the environment does not change it.
+PDK_ROOT must name the folder that holds sky130A, and make stops when it is
+not set.
 
 .. code-block:: shell
 
@@ -300,6 +305,8 @@ in the table below, and each primitive section lists its own.
 
 Errors found while drawing are plain Tcl errors without an error code. They are
 listed with the procedure that raises them in Sections 3.6, 4.5 and 5.8.
+Section 5.8 also lists the checks of unit items given to the router, which
+carry the error code.
 
 -------------------------------------------------------------------------------
 3 diffpair
@@ -311,9 +318,10 @@ listed with the procedure that raises them in Sections 3.6, 4.5 and 5.8.
 mildlatch::diffpair NAME PARAMETERS draws two matched transistors A and B in a
 new cell NAME and returns NAME. Each side has the given number of fingers, one
 unit per finger, so the width of each side is fingers times w. The units stand
-in one or two rows in a common-centroid pattern, and each row ends in dummy
-units at both sides. The pair is routed inside its cell by the track router of
-Section 5, with metal1 jumpers where a net must join two rows.
+in one or two rows in a common-centroid pattern, and each row ends in the given
+number of dummy units at both sides, or in none when dummies is 0. The pair is
+routed inside its cell by the track router of Section 5, with metal1 jumpers
+where a net must join two rows.
 
 The units are all drawn the same way round. Units in the left half of a row
 take the source on their left strip and the drain on their right strip, and
@@ -322,10 +330,11 @@ each row are symmetric about its centre. The units are named U<row>_<position>,
 with rows counted from 0 at the bottom and positions from 0 at the left,
 dummies included.
 
-The n-well of a PMOS pair and the substrate under an NMOS pair are not tapped
-inside the cell. A parent must enclose the pair with a guardring of the
-matching type. The n-well of an n ring also covers the gap between the n-wells
-of the two rows of a two-row PMOS pair.
+A PMOS pair paints one n-well rectangle over the bounding boxes of all its
+units, so the two rows of a two-row PMOS pair share one well with no gap
+between them. The n-well of a PMOS pair and the substrate under an NMOS pair
+are not tapped inside the cell. A parent must enclose the pair with a
+guardring of the matching type.
 
 After drawing, the placed units are recorded in mildlatch::unit_places as a
 list of {letter x y} for the cell, in internal units, where the letter is A, B
@@ -368,7 +377,7 @@ The parameters of diffpair are given in the table below. Lengths are in um.
    * - dummies
      - dummy units at each end of each row
      - 1
-     - integer, 0 to 4 in the check, at least 1 to draw (Section 3.6)
+     - integer, 0 to 4
    * - kit
      - process kit
      - sky130A
@@ -382,7 +391,8 @@ The defaults give the input pair of puf_sa, 8 um over 0.6 um on each side.
 The ports of a diffpair cell are given in the table below. Each port is a
 metal2 track of the router, labelled on the first track of its net, which is
 the track in the bottom row of a two-row pair. Every port has a track even when
-it reaches a single terminal.
+it reaches a single terminal. A pair drawn with dummies 0 has no DUMMY port,
+and its ports are DA to SB with the indices 1 to 6.
 
 .. list-table:: diffpair ports
    :header-rows: 1
@@ -419,7 +429,8 @@ it reaches a single terminal.
    * - DUMMY
      - 7
      - metal2
-     - gate, source and drain of every dummy unit
+     - gate, source and drain of every dummy unit, present when dummies is 1
+       or more
 
 The body of the units is the n-well or the substrate and has no port. It is
 tapped by the parent's guard ring.
@@ -463,9 +474,10 @@ LETTER returns the centroid of one letter as {x y} in unit positions, with x
 counted from the left unit and y from the bottom row. For the two-row pattern
 of four fingers it returns {1.5 0.5} for both A and B.
 
-The dummies are added at both ends of each row. The default pair, four fingers
-in one row with one dummy, is therefore drawn as the ten units below, and the
-same pair in two rows as the twelve units below it.
+The dummies are added at both ends of each row, and with dummies 0 a row holds
+its pattern alone. The default pair, four fingers in one row with one dummy,
+is therefore drawn as the ten units below, and the same pair in two rows as
+the twelve units below it.
 
 .. code-block:: text
 
@@ -486,18 +498,18 @@ outer edge of the left strip to the outer edge of the right strip, and from
 dummy therefore needs no gate track, and its strips reach the DUMMY
 source-drain track like the strips of any other unit.
 
-The parent ties DUMMY to the body so that every dummy is held off. In
-prim_diffpair the DUMMY track is carried on metal2 to both sides of the n-well
-ring (Section 6.1). In puf_sa the DUMMY ports of the two PMOS pairs are on VDD
-and that of the NMOS pair on VSS, and the router carries them to the rings as
-rails (Section 5.6).
+The parent ties DUMMY to the body so that every dummy is held off. In the test
+instances prim_diffpair and prim_diffpair_rows2 the DUMMY track is carried on
+metal2 to both sides of the n-well ring (Section 6.1). In puf_sa the DUMMY
+ports of the two PMOS pairs are on VDD and that of the NMOS pair on VSS, and
+the router carries them to the rings as rails (Section 5.6).
 
 3.6 Errors
 ==========
 
 The errors that diffpair raises, beyond those of Section 2.6, are given in the
 table below. The first five carry the error code {MILDLATCH PARAM}. The last
-two are raised while drawing and carry no error code.
+is raised while drawing and carries no error code.
 
 .. list-table:: diffpair errors
    :header-rows: 1
@@ -517,12 +529,6 @@ two are raised while drawing and carry no error code.
      - dummies is outside 0 to 4 or not an integer
    * - diffpair: cell NAME exists already
      - a cell of that name is loaded in the session
-   * - diffpair: no track for port DUMMY in NAME
-     - the pair has dummies 0
-
-diffpair_check accepts dummies 0, but a pair without dummies has no unit on
-DUMMY, and the drawing stops when it labels that port. A pair must therefore
-be drawn with at least one dummy at each end.
 
 -------------------------------------------------------------------------------
 4 guardring
@@ -728,10 +734,14 @@ below.
      - width
      - extra space in um before the next item
 
-Unit items are not checked against the device limits of Section 2.3. Only the
-device name is looked up, and w and l go to the kit's generator as given. The
-primitives check their own units through NAME_check, so a cell script that
-builds rows of loose units must give legal sizes itself.
+route_rows checks every unit item with mildlatch::unit_check as it places
+the item, before it paints anything in the edit cell, and stops at the first
+failure. The check requires all seven keys of the table, looks the device up
+in Section 2.3 by its full or short name, and holds w and l to the device
+minimum, to 100 um and to the grid. Its messages are those of Section 2.6
+after "unit NAME:", and they carry the error code {MILDLATCH PARAM}. The
+message for a missing key starts with "unit:" alone. The units that diffpair
+builds pass the same check. Section 5.8 gives the messages.
 
 5.3 Placement along a row
 =========================
@@ -812,10 +822,14 @@ gets a metal2 extension along its own track out to both rails, with the same
 via1s. The supply of puf_sa therefore reaches its devices only through the
 rings, whose bottom sides carry the VDD and VSS ports.
 
-Both rings of puf_sa share the same rail x. The router does not check which
-ring lies under a rail via, so a rail net must appear only in rows that its own
-ring encloses. A VSS terminal in a PMOS row would put a via1 on the n ring and
-short VSS to VDD.
+Both rings of puf_sa share the same rail x, so a track of a rail net in a row
+of the other ring would put a via1 on that ring and short VDD to VSS. The
+rail_rows option therefore gives, for each rail net, the indexes of the rows
+that its own ring encloses. route_rows stops with an error before it paints
+anything when such a net has a terminal or a macro port in any other row.
+puf_sa sets VSS to rows 0 and 1 and VDD to rows 2, 3 and 4. The router takes
+the rows from the option and does not look at the rings, so the option must be
+changed with the ring boxes when rows move between the rings.
 
 5.7 Options, results and pitches
 ================================
@@ -851,6 +865,9 @@ internal units.
    * - rail_offset
      - distance of the rails from the rows
      - required with rail_nets
+   * - rail_rows
+     - dict from a net to the indexes of the rows where it may have terminals
+     - no check
    * - center
      - 1 to centre each row on the widest
      - 0
@@ -965,7 +982,8 @@ gate pad.
 ==========
 
 The errors raised by the router and its helpers are given in the table below.
-None carries an error code.
+The first three come from the check of unit items and carry the error code
+{MILDLATCH PARAM}. The others carry none.
 
 .. list-table:: Router errors
    :header-rows: 1
@@ -973,6 +991,16 @@ None carries an error code.
 
    * - Message
      - Raised when
+   * - unit: KEY is missing from {ITEM}
+     - a unit item lacks one of the keys of Section 5.2
+   * - unit NAME: unknown device, got DEVICE
+     - the device of a unit item is not in Section 2.3
+   * - unit NAME: w must be at least MIN um for DEVICE, got VALUE
+     - w of a unit item is below the device minimum (l alike, and the other
+       length messages of Section 2.6)
+   * - mildlatch: rail NET has a terminal in row ROW, outside its rows ROWS
+     - a net of the rail_rows option has a terminal or a macro port in a row
+       that the option does not give for it
    * - mildlatch: no free column for net NET
      - no column position meets the rules of Section 5.5
    * - mildlatch: a track must be {net x1 x2} with x1 <= x2, got {TRACK}
@@ -992,19 +1020,67 @@ None carries an error code.
 6 Test instances
 -------------------------------------------------------------------------------
 
-6.1 prim_diffpair
-=================
+6.1 prim_diffpair and prim_diffpair_rows2
+=========================================
 
-layout/prim_diffpair.tcl draws the default pair, pfet_01v8 with w 2, l 0.6,
-four fingers, one row and one dummy, as the subcell prim_diffpair_pair. It
-encloses the pair with an n ring prim_diffpair_ring of width 0.43 um and met1
-contacts, whose box is the pair's bounding box grown by 0.6 um on every side
-and whose port is WELL. A metal2 strap runs along the pair's DUMMY track out
-to the centre lines of both vertical sides of the ring, with a via1 on each,
-so the dummies are tied to the well tap. The ports of the top cell are DA, GA,
-SA, DB, GB, SB and WELL, with indices 1 to 7. Its schematic,
-xschem/primitives/prim_diffpair.sch, holds the diffpair symbol with DUMMY and
-BODY on WELL, and the guardring symbol on WELL.
+layout/prim_diffpair.tcl draws both test instances of diffpair. It takes the
+cell name from the variable cell that the build wrapper sets, and looks up the
+parameters of that cell in its table of instances.
+layout/prim_diffpair_rows2.tcl only sources layout/prim_diffpair.tcl, so that
+the wrapper names the second cell after it, and the Makefile rebuilds
+build/gds/prim_diffpair_rows2.gds when layout/prim_diffpair.tcl changes. The
+parameters of the two pairs are given in the table below.
+
+.. list-table:: Parameters of the diffpair test instances
+   :header-rows: 1
+   :widths: 28 24 8 8 10 8 8 6
+
+   * - Cell
+     - device
+     - w
+     - l
+     - fingers
+     - rows
+     - dummies
+     - Units
+   * - prim_diffpair
+     - pfet_01v8
+     - 2
+     - 0.6
+     - 4
+     - 1
+     - 1
+     - 10
+   * - prim_diffpair_rows2
+     - pfet_01v8
+     - 2
+     - 0.6
+     - 4
+     - 2
+     - 1
+     - 12
+
+The script draws the pair as the subcell CELL_pair and encloses it with an n
+ring CELL_ring of width 0.43 um and met1 contacts, whose box is the pair's
+bounding box grown by 0.6 um on every side and whose port is WELL. A metal2
+strap runs along the pair's DUMMY track out to the centre lines of both
+vertical sides of the ring, with a via1 on each, so the dummies are tied to the
+well tap. The ports of the top cell are DA, GA, SA, DB, GB, SB and WELL, with
+indices 1 to 7.
+
+prim_diffpair is the default pair in one row, drawn as in Section 3.4.
+prim_diffpair_rows2 holds the same four fingers per side in two rows, with one
+dummy at each end of each row and one n-well over both rows. Each of its seven
+nets has terminals in both rows and is joined by its own metal1 jumper right of
+the rows (Section 5.5). Its DUMMY port, and so the strap to the ring, lies on
+the DUMMY track of the bottom row, and the DUMMY jumper ties the top row's
+dummies to it.
+
+The schematic of prim_diffpair, xschem/primitives/prim_diffpair.sch, holds the
+diffpair symbol with DUMMY and BODY on WELL, and the guardring symbol on WELL.
+xschem/primitives/prim_diffpair_rows2.sch is drawn the same way around the
+diffpair_rows2 symbol. Its schematic, xschem/primitives/diffpair_rows2.sch,
+differs from that of diffpair only in holding four dummies instead of two.
 
 6.2 prim_guardring
 ==================
@@ -1020,43 +1096,55 @@ with its body on SUB, and the guardring symbol on SUB.
 6.3 Sign-off results
 ====================
 
-Both instances are cells of the sign-off configuration signoff/puf_sa.toml,
-listed with puf_sa in the cells list of its [library] table. The sign-off
-command therefore runs the kit's DRC and the netgen LVS on each primitive
-alone, against the netlist that xschem writes from its schematic.
+The three test instances are [[cell]] entries of the sign-off configuration
+signoff/puf_sa.toml, beside the entry of puf_sa. Each takes its layout
+build/gds/CELL.gds and its netlist build/netlist/CELL.spice from the patterns
+of the [library] table. The sign-off command therefore runs the kit's DRC, the
+netgen LVS and the extraction on each primitive alone, against the netlist
+that xschem writes from its schematic.
 
 The results are given in the table below. They come from
-signoff run signoff/puf_sa.toml --only drc,lvs -v, drc and lvs items, on this
-tree at commit 02ac2ed, after make layout and make netlist had rebuilt every
-layout and netlist. That run ended SIGNOFF PARTIAL, because --only left the
-other checks out. The area is the figure that the lvs check reports.
+signoff run signoff/puf_sa.toml -v, run on this tree at commit b057374 after
+make -B layout netlist had rebuilt every layout and netlist. The area is the
+figure that the lvs check reports, and the wiring is the capacitance that the
+pex check extracts.
 
-.. list-table:: drc and lvs of the test instances and of puf_sa
+.. list-table:: drc, lvs and pex of the test instances and of puf_sa
    :header-rows: 1
-   :widths: 18 18 38 26
+   :widths: 22 16 32 14 16
 
    * - Cell
      - drc
      - lvs
      - Area (um2)
+     - Wiring (fF)
    * - prim_diffpair
      - pass, no violation
      - pass, 10 devices and 7 ports match
      - 103.27
+     - 32.837
+   * - prim_diffpair_rows2
+     - pass, no violation
+     - pass, 12 devices and 7 ports match
+     - 135.77
+     - 45.434
    * - prim_guardring
      - pass, no violation
      - pass, one device and 4 ports match
      - 11.096
+     - 0.69445
    * - puf_sa
      - pass, no violation
      - pass, 44 devices and 7 ports match
      - 367.63
+     - 105.46
 
-The drc check ran no antenna rules and no density rules, as it noted. The same
-run did not run pex, lef, spec, lock, rebuilt, goals or the faults, among them
-no_guard_ring, which leaves the p ring of puf_sa unplaced and must fail lvs of
-puf_sa. CI runs the whole configuration. make test on the same tree ended with
-168 passed, 0 failed.
+The run ended SIGNOFF OPEN, with puf_sa not signed off, because the spec check
+stays open until the benches of steps 2 and 3 are built. The lock, pex, lvs,
+drc and faults checks passed, and lef, rebuilt and goals did not apply. The
+fault no_guard_ring, which leaves the p ring of puf_sa unplaced, was caught by
+lvs of puf_sa. The drc check ran no antenna rules and no density rules, as it
+noted. make test on the same tree ended with 172 passed, 0 failed.
 
 6.4 Coverage
 ============
@@ -1075,16 +1163,23 @@ tests draw in batch Magic is not signed off.
    * - one-row pair, pfet_01v8, four fingers, one dummy
      - prim_diffpair, puf_sa
      - run
+   * - two-row pair, pfet_01v8, four fingers, one dummy, with metal1 jumpers
+       and one n-well over both rows
+     - prim_diffpair_rows2
+     - run
    * - one-row pairs of pfet_01v8_lvt and nfet_01v8, two fingers
      - puf_sa
      - run, within puf_sa
    * - p and n rings of width 0.43 um with met1 contacts
-     - prim_guardring, prim_diffpair, puf_sa
+     - prim_guardring, prim_diffpair, prim_diffpair_rows2, puf_sa
      - run
-   * - macro items, metal3 columns, rails and centred rows
+   * - macro items, metal3 columns, rails, rail rows and centred rows
      - puf_sa
      - run, within puf_sa
-   * - two-row pairs and metal1 jumpers
+   * - two-row NMOS pairs
+     - tests/layout.test only
+     - not run
+   * - pairs without dummies
      - tests/layout.test only
      - not run
    * - two to four dummies
@@ -1096,8 +1191,11 @@ tests draw in batch Magic is not signed off.
 
 tests/layout.test draws NMOS pairs of one and two rows in batch Magic and
 checks that A and B share one centroid, that each side has its number of
-fingers and that every row ends in a dummy at both sides. It checks the
-placement of the units, not their DRC or LVS.
+fingers and that every row ends in a dummy at both sides. It draws an NMOS
+pair with dummies 0 and checks that the pair has no DUMMY port. It also checks
+that route_rows refuses a unit narrower than its device minimum, a unit with a
+missing key and a VSS terminal in a row outside the rail_rows of VSS. It checks
+the placement of the units and the ports, not their DRC or LVS.
 
 -------------------------------------------------------------------------------
 7 Primitives not built yet
