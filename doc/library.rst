@@ -772,7 +772,9 @@ In each region, every net that needs a track gets one interval, from its
 leftmost to its rightmost terminal, including the x of its column or jumper,
 and extended at both ends by half the length of the metal2 pad of a via2. A net
 with a single terminal in a region gets no track there unless it joins another
-region or is named in the keep option. The intervals are then packed into slots
+region or is named in the keep option. A net with one terminal in the whole
+set of rows, which would stay open, stops the routing with an error unless it
+is a rail or named in keep. The intervals are then packed into slots
 by the left edge rule. They are taken in order of their left end, and each goes
 into the lowest slot where it keeps the slot spacing from every interval
 already there. Each slot is one metal2 track.
@@ -1001,6 +1003,9 @@ The first three come from the check of unit items and carry the error code
    * - mildlatch: rail NET has a terminal in row ROW, outside its rows ROWS
      - a net of the rail_rows option has a terminal or a macro port in a row
        that the option does not give for it
+   * - mildlatch: net NET has one terminal and is not kept for a port
+     - a net has a single terminal in all the rows, is no rail and is not
+       named in the keep option
    * - mildlatch: no free column for net NET
      - no column position meets the rules of Section 5.5
    * - mildlatch: a track must be {net x1 x2} with x1 <= x2, got {TRACK}

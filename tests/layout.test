@@ -94,6 +94,7 @@ foreach {label pattern} {
     ringbox   {guardring: box must be at least 1.0 um wide inside* | new cells: 0}
     unitsize    {unit M1: w must be at least 0.42 um for sky130_fd_pr__nfet_01v8, got 0.3 | new cells: 0}
     unitmissing {unit: l is missing from * | new cells: 0}
+    lonenet     {mildlatch: net * has one terminal and is not kept for a port | new cells: 0}
     railrow     {mildlatch: rail VSS has a terminal in row 1, outside its rows 0 | new cells: 0}
 } {
     test refused-$label "bad parameters ($label) stop with a clear error and no cell" -body {

@@ -404,6 +404,13 @@ proc mildlatch::route_rows {rows options} {
         }
     }
 
+    # A lone terminal would get no track and stay open.
+    dict for {net points} $net_points {
+        if {[llength $points] == 1 && ![dict exists $rails $net] && $net ni $keep} {
+            error "mildlatch: net $net has one terminal and is not kept for a port"
+        }
+    }
+
     # Nets that need joining across regions
     set joined {}
     dict for {net points} $net_points {

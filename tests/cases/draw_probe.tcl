@@ -53,6 +53,8 @@ attempt unitsize {mildlatch::route_rows [list [list [loose M1 0.3 0.15 A B C]]] 
                       {x0 0 y0 0 columns 0 keep {A B C}}}
 attempt unitmissing {mildlatch::route_rows [list [list {kind unit name M2 device nfet_01v8 w 0.42}]] \
                          {x0 0 y0 0 columns 0}}
+attempt lonenet {mildlatch::route_rows [list [list [loose M5 0.42 0.15 A B C] [loose M6 0.42 0.15 A B D]]] \
+                     {x0 0 y0 0 columns 0}}
 attempt railrow {mildlatch::route_rows [list [list [loose M3 0.42 0.15 A VSS C]] \
                                            [list [loose M4 0.42 0.15 VSS B C]]] \
                      {x0 0 y0 0 columns 1 keep {A B C} rail_nets VSS rail_offset 100 rail_rows {VSS 0}}}
