@@ -49,7 +49,7 @@ The ports of `puf_sa` are listed in the table below.
 | Q | out | the bit, held until the next evaluation; at most 10 fF of load |
 | VDD, VSS | supply | 1.8 V nominal; VSS is also the substrate tap |
 
-The load on Q covers the input of a scan flip-flop and its wire. The decision, power-up and array benches will carry this load when they are built. The latch outputs (LA, LB) and the input-pair drains (DA, DB) are labelled in the top cell for the benches.
+The load on Q covers the input of a scan flip-flop and its wire. The offset, decision, idle and power-up benches carry this load, and the array bench will carry it when it is built. The latch outputs (LA, LB) and the input-pair drains (DA, DB) are labelled in the top cell for the benches.
 
 The layout has two guard rings, which are the only taps of the block. A p+ ring encloses the NMOS devices and an n+ ring in one n-well encloses the PMOS devices. The input pair and both cross-coupled pairs are common-centroid rows with end dummies drawn by the diffpair primitive.
 
@@ -61,9 +61,11 @@ The folders of the project are listed below.
 |---|---|
 | lib/ | the Magic Tcl primitive library (`lib/mildlatch.tcl` loads it) |
 | layout/ | one Magic Tcl build script per cell, and the batch wrapper `build.tcl` |
+| benches/ | the ngspice decks of the offset, decision, idle and power-up rows, which signoff runs |
+| model/ | the B-source model of the soft-breakdown cell and its Tcl package |
 | xschem/ | symbols and schematics of puf_sa and the primitives, and `netlist.sh` |
 | signoff/ | the configuration, the locked limits copy and the pending list |
-| doc/ | the design review record and the library manual |
+| doc/ | the design review record, the bench report and the library manual |
 | tests/ | own tests, tests/cases (inputs written here) and tests/faults (planted patches); files taken from elsewhere will go to tests/fixtures |
 
-The benches, the cell model, the behavioural model and the LEF views will get the folders benches/, model/, verilog/ and lef/ when they are built. Everything under `build/` is generated and is never committed, nor are GDS files, waveforms or extraction output.
+The behavioural model and the LEF views will get the folders verilog/ and lef/ when they are built. Everything under `build/` is generated and is never committed, nor are GDS files, waveforms or extraction output.
