@@ -78,14 +78,20 @@ let last = length(v(vdd)) - 1
 let half = v(vdd)[last] / 2
 meas tran q_first_one  find v(q_one)  at=39n
 meas tran q_first_zero find v(q_zero) at=39n
+meas tran latch_one  max v(xone.lb)  from=34n to=39n
+meas tran latch_zero max v(xzero.la) from=34n to=39n
 
-if (q_first_one gt half) and (q_first_zero lt half)
+* Q alone may show the right bit from power-up, so the latch output that
+* is timed must also have crossed within the window.
+let right_bits  = (q_first_one gt half) and (q_first_zero lt half)
+let right_latch = (latch_one gt half) and (latch_zero gt half)
+if right_bits and right_latch
   meas tran valid_one  when v(xone.lb)=$&half  rise=1 td=34n
   meas tran valid_zero when v(xzero.la)=$&half rise=1 td=34n
   let powerup_ns = max(valid_one, valid_zero) * 1e9
   print powerup_ns
 else
-  echo wrong first bit and no power-up time printed
+  echo wrong first bit or no decision and no power-up time printed
 end
 .endc
 
