@@ -20,8 +20,11 @@ the project.
 
 Section 2 holds the findings R1 to R10 of the Design review of the read-path
 plan. Section 3 holds the cases of a second review of the plan, which was filed
-as an issue of the project. The severities are those of the reviews
-themselves.
+as an issue of the project. Section 4 holds the findings R11 to R19 of the
+review of the first layout and of the review of the plan change that followed
+it. The severities are those of the reviews themselves. Figures of this
+project's benches name their run, and most come from the bench report, puf_sa
+bench report, first layout.
 
 -------------------------------------------------------------------------------
 2 Findings of the design review
@@ -39,8 +42,9 @@ the order of work are to confirm or refute.
 After the fixes, the review simulated the starting sizes at schematic level,
 without parasitics, on floating-bitline benches. Its figures are given in the
 table below. They are the review's own results and not a run of this project.
-No bench of this project has yet produced a figure, and no extracted netlist
-has yet been simulated.
+The figures that this project's benches give on the extracted first layout
+are in the state column of Section 2.2 and in the bench report, puf_sa bench
+report, first layout.
 
 .. list-table:: Schematic figures reported by the design review
    :header-rows: 1
@@ -96,7 +100,9 @@ of mild-latch architecture that now carries the fix.
        is 0.5 nA (Sections 1.3 and 1.5).
      - The idle bench and the idle_current row, at -40 C and 125 C at every
        corner, after a read of a 1 and after a read of a 0.
-     - Open, bench not built yet (step 2).
+     - Measured, met. The idle bench gives at most 1.10 nA, at ff and
+       125 C, over 100 ns from 1 us after a read, on the first layout (bench
+       report Section 4).
    * - R2
      - With hvt latch PMOS the sum of the latch thresholds at ss and -40 C
        is 1.83 V, above the supply, so regeneration stalls and the decision
@@ -108,7 +114,9 @@ of mild-latch architecture that now carries the fix.
        (Section 1.3). The locked decision_time row runs at -40 C and 125 C
        at every corner (Section 1.6).
      - The decision bench and the decision_time row.
-     - Open, bench not built yet (step 2).
+     - Measured, missed. The latch PMOS are pfet_01v8_lvt and the row runs
+       at both temperatures. The first layout gives 6.32 ns at ss and -40 C and
+       6.80 ns at 125 C, which the slow hold latch and buffer set (R11).
    * - R3
      - A separate sign-off configuration for the primitives has no
        bench-measured row, and the sign-off command stops on an analog
@@ -145,7 +153,9 @@ of mild-latch architecture that now carries the fix.
        layout-only target (Section 4).
      - The timing of one offset sample in step 2, and the CI duration
        recorded with the core count of the machine.
-     - Open, bench not built yet (step 2).
+     - Measured. One offset sample of four bisections takes 6.4 s to 6.9 s
+       of one thread, and CI ends within 60 minutes on 2 cores (bench report
+       Section 9).
    * - R6
      - When the hold latch already holds the bit, Q never moves and a bench
        that times Q finds no crossing or a false one. This happens at
@@ -157,7 +167,10 @@ of mild-latch architecture that now carries the fix.
        printed only when Q holds the expected bit after that read. The
        decision bench reads the opposite bit first (Sections 1.4 and 3.2).
      - The powerup and decision_time rows, each for both bit values.
-     - Open, bench not built yet (step 2).
+     - Measured. The decision bench reads a large 0 first and times both
+       signs. The power-up bench gives 35.7 ns at tt and 35.2 ns at ff, and no
+       figure at ss, where Q still holds its power-up state at the end of the
+       first window.
    * - R7
      - The gate capacitance of the input pair, about 26 fF, exceeds that of
        the bitline, so the rise of SAE lifts both floating bitlines by about
@@ -169,8 +182,9 @@ of mild-latch architecture that now carries the fix.
        (Sections 1.3 and 3.2).
      - The offset and decision benches, and the array bench with its real
        bitlines.
-     - Open, bench not built yet (step 2 for offset and decision, step 3 for
-       the array).
+     - Measured. In the decision bench at tt and -40 C both floating
+       bitlines rise from 0.04 V to about 0.33 V within 1 ns of SAE. The array
+       bench waits for step 5.
    * - R8
      - The offset was to be measured at 0.2 V common mode only, but hard
        cells strobe near 0.04 V, where the overdrive of the input pair is
@@ -181,7 +195,9 @@ of mild-latch architecture that now carries the fix.
        larger magnitude with its sign. The model figures are corrected
        (Sections 1.2 and 3.2).
      - The offset_sigma and offset_3sigma rows.
-     - Open, bench not built yet (step 2).
+     - Measured. At tt the thresholds at 0.04 V common mode are -10.6 mV
+       and -11.9 mV and those at 0.2 V are -1.9 mV and -3.1 mV, so the lower
+       common mode sets the figure.
    * - R9
      - With the kit's voff mismatch and a gain of only 3.4 to 4 before
        regeneration, the latch pairs take the offset sigma to 6 mV to
@@ -192,7 +208,9 @@ of mild-latch architecture that now carries the fix.
        2/0.5, the target sigma is 5.1 mV, and a symmetric layout of the
        drain and output nodes holds the mean within 2 mV (Section 1.5).
      - The offset_sigma and offset_3sigma rows on the extracted netlist.
-     - Open, bench not built yet (step 2).
+     - Measured, met at tt and ff and not measured at ss. Over the 40 CI
+       seeds sigma is 3.69 mV at tt and 3.67 mV at ff, and the systematic offset
+       of the first layout's wiring is -11.9 mV at tt (R12, R17).
    * - R10
      - The hold latch and buffer take 0.8 ns to 1.2 ns at ss rather than the
        0.5 ns budgeted, and the SAE inverter had no line in the decision
@@ -202,17 +220,20 @@ of mild-latch architecture that now carries the fix.
        PMOS stack and the SAE inverter at 0.1 ns, for 2.1 ns planned against
        the 3 ns limit (Section 1.5).
      - The decision_time row.
-     - Open, bench not built yet (step 2).
+     - Measured, missed. At tt and -40 C the NOR2 and the buffer take
+       1.05 ns of the 3.13 ns from SAE to a rising Q (bench report Section 6),
+       and at ss they hold the decision above 6 ns (R11).
 
 2.3 Coverage by step
 ====================
 
-Only R3 is covered today. Every other finding waits for a bench of step 2 or
-step 3 of the order of work. The benches of step 2 are the offset, decision,
-idle and power-up benches on the extracted netlist, tracked in the issue "Cell
-model and the puf_sa benches". The benches of step 3 are the 16x16 model array
-bench and the bank rail bench. The table below groups the findings by the step
-that brings their coverage.
+The benches of step 2 of the order of work, the offset, decision, idle and
+power-up benches on the extracted netlist, now measure R1, R2 and R5 to R10.
+Of these only R1 is met, because the first layout with the first sizes is both
+slow and offset by its wiring. Step 3, the compact and mirror-symmetric layout
+at the starting sizes, is to meet the others. The 16x16 model array bench and
+the bank rail bench come with step 5. The table below groups the findings by
+the step that brings or completes their coverage.
 
 .. list-table:: Findings by step of the order of work
    :header-rows: 1
@@ -227,8 +248,12 @@ that brings their coverage.
    * - 2
      - offset, decision, idle and power-up benches, timing of one offset
        sample
-     - R1, R2, R5, R6, R7, R8, R9, R10, cases 1 and 2 of Section 3
+     - R1, R5, R6, R7, R8, R14, R15, R18, cases 1 and 2 of Section 3
    * - 3
+     - the same benches on the compact layout at the starting sizes, the
+       pair-balance check
+     - R2, R9, R10, R11, R12, R13, R16, R17
+   * - 5
      - array bench, bank rail bench
      - R4, R7, case 1 of Section 3
 
@@ -248,12 +273,12 @@ time at that corner. Added to the upper end of the review's schematic figure,
 that is more than the limit allows.
 
 The port table of puf_sa in Section 4 of the mild-latch read-me now states this
-load as the maximum on Q. The
-decision, power-up and array benches must load Q with it. None of these benches
-is built yet, so the case stands on the pending list as the project row
-mildlatch:q_load. The decision and power-up benches come with step 2 and the
-array bench with step 3. The speed-up of the logic path that R10 asks for must
-be judged with this load in place.
+load as the maximum on Q. The offset, decision, idle and power-up benches load
+Q with 10 fF. With that load the first layout takes 3.59 ns at tt and -40 C and
+6.80 ns at ss and 125 C from SAE to Q. The array bench of step 5 must carry the
+same load, so the case stays on the pending list as the project row
+mildlatch:q_load until it does. The speed-up of the logic path that R10 asks
+for is judged with this load in place.
 
 3.2 Case 2, held bit in the offset bench
 ========================================
@@ -266,19 +291,20 @@ two offsets and the shift stays hidden. With a sigma of 6.5 mV and a shift of
 where the held bit is the previous bit of the column, the offset reaches
 25.5 mV.
 
-The offset bench must set the hold latch to a known bit before each
-comparison, find the offset once with a held 1 and once with a held 0, and
-print the value of larger magnitude with its sign. The bench is not built yet,
-so the case stands on the pending list as the project row
-mildlatch:offset_held_bit. Measuring both held bits doubles the comparisons of
-the offset bench and of the half-width fault, so the timing of one offset
-sample in step 2 (R5) must be taken with the held-bit comparisons in place.
+The offset bench sets the hold latch with a large input before each
+comparison, finds the offset once with a held 1 and once with a held 0 at each
+common mode, and prints the value of larger magnitude with its sign. A sample
+whose set read leaves the wrong bit prints no figure. On the first layout
+without mismatch at tt the held bit moves the threshold by 1.25 mV, one step
+of the bisection, at both common modes. The timing of one offset sample,
+6.4 s to 6.9 s of one thread, was taken with the held-bit comparisons in place.
+The case is closed, and the project row mildlatch:offset_held_bit was removed
+from the pending list.
 
 3.3 Pending rows
 ================
 
-The two cases remain on the pending list under the project rows given in the
-table below until their benches are built and pass.
+The states of the two cases on the pending list are given in the table below.
 
 .. list-table:: Pending project rows from the second review
    :header-rows: 1
@@ -290,9 +316,142 @@ table below until their benches are built and pass.
      - State
    * - 1
      - mildlatch:q_load
-     - decision and power-up (step 2), array (step 3)
-     - Open, bench not built yet.
+     - offset, decision, idle and power-up (step 2), array (step 5)
+     - Open until the array bench carries the load.
    * - 2
      - mildlatch:offset_held_bit
      - offset (step 2)
-     - Open, bench not built yet.
+     - Closed, row removed.
+
+-------------------------------------------------------------------------------
+4 Findings of the review of the first layout and of the plan change
+-------------------------------------------------------------------------------
+
+4.1 Basis of the findings
+=========================
+
+The first whole layout of puf_sa (project commit fd5a69a) was simulated after
+extraction with benches written outside the project. Findings R11 to R15 came
+from that review. The plan that changed after it was reviewed once more against
+the requirements, and findings R16 to R19 came from that second review. Both
+reviews eased no requirement.
+
+The benches of this project were then run on the same first layout. Their
+figures are entered in the last column below, each with its run. CI names the
+sign-off run inside .ci/run on a clean clone of project commit 2d6611e, and
+the bench report is puf_sa bench report, first layout.
+
+4.2 Findings and coverage
+=========================
+
+The findings are listed in the table below. The fix column names the section
+of mild-latch architecture that now carries the fix.
+
+.. list-table:: Findings R11 to R19
+   :header-rows: 1
+   :widths: 5 28 7 24 16 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State and figures
+   * - R11
+     - After extraction SAE to Q at 10 mV takes 6.2 ns to 6.3 ns at ss,
+       1.60 V, -40 C and 5.2 ns to 6.5 ns at 125 C against 3 ns. The kicked
+       bitlines leave the input pair little overdrive, the latch spends
+       1.6 ns in its common-mode phase, and the NOR2 and its PMOS stack add
+       2.4 ns.
+     - high
+     - New starting sizes for the SAE inverter, tail, latch, input pair,
+       hold latch and buffer, and a leakage budget in place of the old rule
+       (Sections 1.3 and 1.5).
+     - The decision_time row at -40 C and 125 C at every corner.
+     - Confirmed on the first layout in CI: 6.32 ns at ss, -40 C, 6.80 ns at
+       ss, 125 C and 3.59 ns at tt, -40 C. The new sizes are step 3.
+   * - R12
+     - The unequal wiring of the pairs gives a systematic offset of -10.5 mV
+       at tt, and with mismatch the mean - 3 sigma falls near the -24 mV
+       bound.
+     - high
+     - A mirror-symmetric layout of every matched pair of nets, with
+       capacitances equal within 2%, and a compact latch core (Sections 1.3
+       and 2.2).
+     - The offset_3sigma row, the goal spec.offset_systematic and the
+       capacitances of the pairs.
+     - Confirmed in CI: -11.9 mV at tt and -13.1 mV at ff without mismatch.
+       Over 160 samples at tt (signoff sim, seed 7) the mean is -10.9 mV and
+       mean - 3 sigma -27.6 mV. The symmetric layout is step 3.
+   * - R13
+     - An lvt input pair is the fastest variant but gives 10.8 mV of offset
+       sigma.
+     - medium
+     - The input pair stays pfet_01v8, at 12/0.35 (Section 1.5).
+     - The offset_sigma row.
+     - Not exercised yet, as the input pair is still the first sizes'
+       pfet_01v8 4 x 2/0.6. Step 3.
+   * - R14
+     - Four bisections of 9 steps of an 18.5 ns transient would cost about
+       26 s a sample, which 2 cores cannot afford with the rest of CI.
+     - high
+     - Two reads a comparison at a coarser time step, the held bit set by
+       alter, and 12 CPU seconds a sample (Sections 3.2 and 4).
+     - The timing of one offset sample and the CI duration.
+     - Measured: a sample of 36 transients of 20.5 ns at a 50 ps maximum
+       step takes 6.4 s to 6.9 s of one thread (bench report Section 9).
+   * - R15
+     - The rest current decays for microseconds after a read, so a window
+       right after the read fails a design that meets the limit at rest.
+     - medium
+     - The window is 100 ns from 1 us after the read, stated in the
+       datasheet (Section 3.2).
+     - The idle_current row.
+     - Measured in CI: at most 1.10 nA at ff, 125 C. The same deck with its
+       window moved gives 5.09 nA at 0.1 us, 1.61 nA at 0.5 us and 0.82 nA
+       at 2 us (bench report Section 5).
+   * - R16
+     - A single ABBAABBA row with shared diffusion gives one side three drain
+       strips and the other two, an imbalance that the extracted wiring does
+       not show.
+     - high
+     - Device junctions on each pair net are compared as well, couplings to
+       another pair are compared as mirror images, the pairs use two rows or
+       separate diffusions, and the systematic offset is held within +-2 mV
+       (Sections 1.3 and 3.2).
+     - The project's pair-balance check and the goal
+       spec.offset_systematic.
+     - The goal runs in CI and is missed on the first layout (-13.1 mV at
+       ff, -319.4 mV at ss). The pair-balance check is step 3.
+   * - R17
+     - The offset budget rested on 12-sample figures, and the first layout's
+       40 samples gave a mean - 3 sigma of -27.6 mV.
+     - medium
+     - A budget of 5 mV sigma after extraction and a mean within 2 mV
+       (Section 1.5).
+     - The offset_sigma and offset_3sigma rows.
+     - Measured: 3.69 mV at tt and 3.67 mV at ff over the 40 CI seeds, and
+       5.56 mV at tt over 160 other samples. The printed figure has two
+       branches, so its 40-sample sigma scatters more than 11% (bench
+       report Section 5).
+   * - R18
+     - Four bisections at the first measured rate take about 17.6 s a
+       sample, a 12 ns transient cannot hold the 5 ns windows, and the CI
+       table left out installs, the fault's rebuild and the rail bench.
+     - medium
+     - The bench keeps the 5 ns windows, reads Q after the evaluate window
+       and bisects over +-320 mV, and the CI table holds every part
+       (Sections 3.2 and 4).
+     - The timing of one offset sample and the CI duration.
+     - Measured: 6.4 s to 6.9 s a sample, and the CI duration on 2 and on
+       8 cores is in the bench report, Section 9. At ss the comparator does
+       not resolve within the window, and the systematic figure runs to
+       -319.4 mV as planned.
+   * - R19
+     - The cross-coupled PMOS share no terminal, so a row with shared
+       diffusion would merge DA with DB or LA with LB.
+     - medium
+     - Such a pair keeps every unit in its own diffusion (Section 2.1).
+     - The LVS of puf_sa.
+     - Covered in CI: lvs of puf_sa passes, and the landed primitive draws
+       each unit in its own diffusion.
