@@ -730,7 +730,7 @@ because several share the machine.
 ====================
 
 The CPU time of each part of CI was measured on a clean clone of commit
-2d6611e, with each part run on its own under /usr/bin/time on 6 cores of this
+2d6611e, with each part run on its own under GNU time on 6 cores of this
 machine, a chip machine with 8 cores. The spec and faults checks were run
 together and the spec check alone, and the faults line is the difference. The
 measured CPU minutes are given in the table below beside the estimates of
@@ -784,27 +784,44 @@ rebuild and extraction.
 =============
 
 The CI wall times are given in the table below. Each run was .ci/run on a
-clean clone of commit 2d6611e with the shared folder beside it and an empty
-HOME, pinned with taskset where fewer cores were used. Both ended with the
-verdict SIGNOFF OPEN, every failing item on signoff/pending.
+clean clone of commit c13084f with the shared folder beside it and an empty
+HOME, the 2-core run pinned with taskset, and each ran under GNU time. Both
+ended with the verdict SIGNOFF OPEN, every failing item on signoff/pending,
+and with 283 own tests passed and none failed.
 
-.. list-table:: Wall time of .ci/run
+.. list-table:: Wall time of .ci/run at commit c13084f
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 16 16 17 17 17 17
 
    * - Cores
      - Total
      - spec check
      - faults check
-     - Own tests
+     - CPU time
+     - Limit
    * - 2
-     - 1469 s
-     - 469 s
-     - 993 s
-     - 244 passed
+     - 1251 s
+     - 468 s
+     - 764 s
+     - 28.6 min
+     - 60 min
+   * - 8
+     - 352 s
+     - 130 s
+     - 207 s
+     - 30.5 min
+     - 60 min
 
 On 2 cores the faults check takes longer than the spec check although it runs
 the same 120 offset samples. signoff gives each of the two faults half of the
 cores, so the half-width fault runs its samples on one core while the
-missing-ring fault ends within seconds. The 2-core run ends 35 minutes within
-the 60-minute limit.
+missing-ring fault ends within seconds. The 2-core run ends 39 minutes within
+the 60-minute limit. An earlier 2-core run at commit 2d6611e, before the tests
+of the benches were added, took 1469 s.
+
+The whole run takes 28.6 to 30.5 CPU minutes, less than the 35.2 of the sum of
+the parts in Section 9.2. The parts were measured while other runs loaded the
+machine, which slows each ngspice sample, so the whole-run figures are the
+better measure of the cost. The own tests take 18 s of one core at commit
+c13084f, where the table of Section 9.2, taken before the tests of the benches,
+gives 2 s.

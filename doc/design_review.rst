@@ -332,8 +332,8 @@ The states of the two cases on the pending list are given in the table below.
 
 The first whole layout of puf_sa (project commit fd5a69a) was simulated after
 extraction with benches written outside the project. Findings R11 to R15 came
-from that review. The plan that changed after it was reviewed once more against
-the requirements, and findings R16 to R19 came from that second review. Both
+from that review. The plan that changed after it went to one more review
+against the requirements, and findings R16 to R19 came from it. Both
 reviews eased no requirement.
 
 The benches of this project were then run on the same first layout. Their
