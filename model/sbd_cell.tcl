@@ -6,6 +6,8 @@ package require Tcl 8.6
 
 package provide sbd 1.0
 
+source [file join [file dirname [file normalize [info script]]] spicerun.tcl]
+
 namespace eval sbd {
     variable folder  [file dirname [file normalize [info script]]]
     variable model   [file join $folder sbd_cell.spice]
@@ -26,7 +28,6 @@ namespace eval sbd {
     variable keys    {bit i0_broken i0_intact}
     variable node    {^[A-Za-z0-9_.<>\[\]]+$}
     variable prefix  sbd_simulate_current
-    variable runs    0
 }
 
 # ---------------------------------------------------------------------
@@ -202,33 +203,6 @@ proc sbd::instance {name row bl blb parameters} {
 # ngspice check
 # ---------------------------------------------------------------------
 
-proc sbd::Folder {} {
-    variable runs
-
-    set base /tmp
-    if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
-        set base $::env(TMPDIR)
-    }
-    while 1 {
-        incr runs
-        set folder [file join $base sbd_cell_[pid]_${runs}_[clock clicks]]
-        if {![file exists $folder]} {
-            break
-        }
-    }
-    file mkdir $folder
-    return $folder
-}
-
-proc sbd::Write {file_name contents} {
-    set channel [open $file_name w]
-    try {
-        puts -nonewline $channel $contents
-    } finally {
-        close $channel
-    }
-}
-
 proc sbd::Deck {cell row bl blb} {
     variable model
     variable prefix
@@ -324,35 +298,9 @@ proc sbd::simulate {args} {
     set bl   [Read sbd::simulate bl_volts  $bl_volts]
     set blb  [Read sbd::simulate blb_volts $blb_volts]
 
-    # Simulator
-    set program [auto_execok $ngspice]
-    if {$program eq ""} {
-        Fail NGSPICE sbd::simulate "ngspice command \"$ngspice\" not found"
-    }
-
     # Run
-    set folder [Folder]
-    set here   [pwd]
-    try {
-        Write [file join $folder .spiceinit] "set num_threads=1\n"
-        Write [file join $folder cell.sp] [Deck $cell $row $bl $blb]
-
-        # ngspice reads .spiceinit from the folder it starts in.
-        cd $folder
-        set status [catch {exec {*}$program -b cell.sp << {} 2>@1} output]
-    } finally {
-        cd $here
-        file delete -force -- $folder
-    }
-
-    # Output
-    if {$status != 0} {
-        Fail NGSPICE sbd::simulate "ngspice failed: [Lines $output 5]"
-    }
-    set errors [lsearch -all -inline -regexp [split $output \n] {(?i)\merror\M}]
-    if {[llength $errors] > 0} {
-        Fail NGSPICE sbd::simulate "ngspice reported an error:\
-                [Lines [join $errors \n] 5]"
+    if {[catch {spicerun::run [Deck $cell $row $bl $blb] $ngspice} output]} {
+        Fail NGSPICE sbd::simulate $output
     }
     Currents $output
 }

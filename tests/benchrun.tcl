@@ -4,6 +4,8 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] model spicerun.tcl]
+
 namespace eval benchrun {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
     variable benches  [file join $root benches]
@@ -11,10 +13,8 @@ namespace eval benchrun {
     variable standin  [file join $root tests cases puf_sa_standin.spice]
     variable supply   1.8
     variable number   {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?[fpnumFPNUM]?$}
-    variable errors   {(?i)^\s*error|error:|warning from checkvalid}
     variable figure   {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)}
     variable log      {}
-    variable runs     0
 }
 
 # ---------------------------------------------------------------------
@@ -131,28 +131,6 @@ proc benchrun::deck {bench {parameters {}}} {
 # Run
 # ---------------------------------------------------------------------
 
-proc benchrun::Folder {} {
-    variable runs
-
-    set base /tmp
-    if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
-        set base $::env(TMPDIR)
-    }
-    while 1 {
-        incr runs
-        set folder [file join $base benchrun_[pid]_${runs}_[clock clicks]]
-        if {![file exists $folder]} {
-            break
-        }
-    }
-    file mkdir $folder
-    return $folder
-}
-
-proc benchrun::Lines {lines} {
-    join [lrange $lines 0 4] " | "
-}
-
 proc benchrun::Figures {output} {
     variable figure
 
@@ -170,44 +148,16 @@ proc benchrun::Figures {output} {
 }
 
 proc benchrun::run {bench {parameters {}} {ngspice ngspice}} {
-    variable errors
     variable log
 
     set log  {}
     set deck [deck $bench $parameters]
 
-    # Simulator
-    set program [auto_execok $ngspice]
-    if {$program eq ""} {
-        Fail NGSPICE "ngspice command \"$ngspice\" not found"
-    }
-
     # Run
-    set folder [Folder]
-    set here   [pwd]
-    try {
-        Write [file join $folder .spiceinit] "set num_threads=1\n"
-        Write [file join $folder deck.sp] $deck
-
-        # ngspice reads .spiceinit from the folder it starts in.
-        cd $folder
-        set status [catch {exec {*}$program -b deck.sp << {} 2>@1} output]
-    } finally {
-        cd $here
-        file delete -force -- $folder
-    }
+    set failed [catch {spicerun::run $deck $ngspice} output]
     set log $output
-
-    # Output
-    set found [lsearch -all -inline -regexp [split $output \n] $errors]
-    if {$status != 0} {
-        if {[llength $found] == 0} {
-            set found [lrange [split [string trim $output] \n] end-4 end]
-        }
-        Fail NGSPICE "ngspice failed on $bench: [Lines $found]"
-    }
-    if {[llength $found] > 0} {
-        Fail NGSPICE "ngspice reported an error on $bench: [Lines $found]"
+    if {$failed} {
+        Fail NGSPICE "$bench: $output"
     }
     Figures $output
 }

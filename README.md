@@ -62,7 +62,7 @@ The folders of the project are listed below.
 | lib/ | the Magic Tcl primitive library (`lib/mildlatch.tcl` loads it) |
 | layout/ | one Magic Tcl build script per cell, and the batch wrapper `build.tcl` |
 | benches/ | the ngspice decks of the offset, decision, idle and power-up rows, which signoff runs |
-| model/ | the B-source model of the soft-breakdown cell and its Tcl package |
+| model/ | the B-source model of the soft-breakdown cell, its Tcl package, and the batch ngspice runner that it and the bench tests share |
 | xschem/ | symbols and schematics of puf_sa and the primitives, and `netlist.sh` |
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | doc/ | the design review record, the bench report and the library manual |
