@@ -35,6 +35,10 @@ The own tests of the layout library run with the command below. It prints one cl
 
     make test
 
+The pair-balance check compares the nets of each matched pair in the extracted netlist of puf_sa within 2% (`doc/pair_balance.rst`). It runs on the file that `signoff extract signoff/puf_sa.toml puf_sa` writes.
+
+    tclsh check/pair_balance.tcl build/extracted/puf_sa.spice
+
 `make layout` builds only the GDS files, which is the build step of a planted fault. `.ci/run` runs `make test`, then `make`, prints `signoff/pending`, and fails unless the sign-off verdict is PASS or OPEN. It runs with an empty HOME.
 
 ## 4 The block
@@ -63,9 +67,10 @@ The folders of the project are listed below.
 | layout/ | one Magic Tcl build script per cell, and the batch wrapper `build.tcl` |
 | benches/ | the ngspice decks of the offset, decision, idle and power-up rows, which signoff runs |
 | model/ | the B-source model of the soft-breakdown cell, its Tcl package, and the batch ngspice runner that it and the bench tests share |
+| check/ | the pair-balance check of the extracted netlist and its ngspice AC comparison |
 | xschem/ | symbols and schematics of puf_sa and the primitives, and `netlist.sh` |
 | signoff/ | the configuration, the locked limits copy and the pending list |
-| doc/ | the design review record, the bench report and the library manual |
+| doc/ | the design review record, the bench report, the library manual and the pair-balance check |
 | tests/ | own tests, tests/cases (inputs written here) and tests/faults (planted patches); files taken from elsewhere will go to tests/fixtures |
 
 The behavioural model and the LEF views will get the folders verilog/ and lef/ when they are built. Everything under `build/` is generated and is never committed, nor are GDS files, waveforms or extraction output.
