@@ -79,4 +79,80 @@ foreach {name item} {
     } -result 0
 }
 
+# ---------------------------------------------------------------------
+# Columns
+# ---------------------------------------------------------------------
+
+# Points {row kind x} of each net, for a cell 2000 units wide whose
+# centre line is at x = 1000 (axis2 = 2000).
+proc columns_of {points options {reach {}}} {
+    set joined [dict keys $points]
+    mildlatch::RouteColumns $joined $points {} 0 2000 $options 2000 $reach
+}
+
+set pair_points {
+    DA  {{0 sd 300} {1 sd 500}}
+    DB  {{0 sd 1700} {1 sd 1500}}
+}
+
+test column-pair-image {the partner of a mirror pair takes the image of the first column} -body {
+    set found [columns_of $pair_points {mirror {DA DB}}]
+    list [expr {[dict get $found DA] + [dict get $found DB]}] [expr {[dict get $found DA] < 1000}]
+} -result {2000 1}
+
+test column-pair-order {naming the pair the other way round puts the other net on the left} -body {
+    set found [columns_of $pair_points {mirror {DB DA}}]
+    list [expr {[dict get $found DB] < 1000}] [expr {[dict get $found DA] + [dict get $found DB]}]
+} -result {1 2000}
+
+test column-axis {a net that reaches y0 and is in no pair takes the axis} -body {
+    dict get [columns_of {TAIL {{0 sd 200} {0 sd 1800}}} {mirror {DA DB}} TAIL] TAIL
+} -result 1000
+
+test column-axis-taken {a second such net takes a mirrored pair of columns beside it} -body {
+    set found [columns_of {TAIL {{0 sd 200} {0 sd 1800}} SAEB {{0 gate 200} {1 gate 1800}}} \
+                   {mirror {DA DB}} {TAIL SAEB}]
+    lassign [dict get $found SAEB] left right
+    list [dict get $found TAIL] [expr {$left + $right}] [expr {abs($left - 1000) >= 126}]
+} -result {1000 2000 1}
+
+test column-share-apart {a column clear of a reaching column by a whole channel shares its x} -body {
+    set points {TAIL {{0 sd 200} {0 sd 1800}} Q {{2 sd 1000} {3 gate 1000}}}
+    dict get [columns_of $points {mirror {DA DB}} TAIL] Q
+} -result 1000
+
+test column-share-adjacent {a column in the next channel keeps a pitch away} -body {
+    set points {TAIL {{0 sd 200} {0 sd 1800}} Q {{0 gate 1000} {3 gate 1000}}}
+    expr {abs([dict get [columns_of $points {mirror {DA DB}} TAIL] Q] - 1000) >= 126}
+} -result 1
+
+test column-beside {a free column packs one pitch beside a taken one, the lower x on a tie} -body {
+    mildlatch::ColumnSearch 1000 "" "" 0 2000 {{1000 0 5}} "" {0 5}
+} -result 874
+
+test column-beside-right {with the left side walled off the column goes one pitch right} -body {
+    mildlatch::ColumnSearch 1000 "" "" 0 2000 {{1000 0 5} {874 0 5} {800 0 5}} "" {0 5}
+} -result 1126
+
+test column-full {no free place left is an error} -body {
+    mildlatch::RouteColumns {A B} {A {{0 sd 100} {1 sd 100}} B {{0 sd 150} {1 sd 150}}} {} \
+        0 200 {} "" {}
+} -returnCodes error -match glob -result {*no free column for net B*}
+
+test column-reach-unequal {a pair with one net reaching y0 and one not is refused} -body {
+    columns_of $pair_points {mirror {DA DB}} DA
+} -returnCodes error -match glob -result {*DA DB must both*}
+
+test mirror-odd {mirror pairs must come in twos} -body {
+    mildlatch::mirror_map {DA DB LA}
+} -returnCodes error -match glob -result {*in twos*}
+
+test mirror-twice {a net named in two pairs is refused} -body {
+    mildlatch::mirror_map {DA DB DA LA}
+} -returnCodes error -match glob -result {*named twice*}
+
+test mirror-self {a net paired with itself is refused} -body {
+    mildlatch::mirror_map {DA DA}
+} -returnCodes error -match glob -result {*named twice*}
+
 cleanupTests

@@ -13,18 +13,23 @@ namespace eval mildlatch {
 # has ports DA, GA, SA and B has DB, GB, SB; every terminal of the end
 # dummies is on DUMMY, a port only when there are dummies.  The ports are
 # met2 tracks.
-proc mildlatch::diffpair {name parameters} {
+# Rows of unit items of a matched pair, bottom row first, for the row
+# router.  nets maps the terminals DA GA SA DB GB SB DUMMY to the nets
+# of the cell that places the rows; a terminal not named keeps its own
+# name.  Unit names start with prefix.
+proc mildlatch::diffpair_rows {parameters {nets {}} {prefix U}} {
     set p [mildlatch::diffpair_check $parameters]
-    if {[lsearch [cellname list allcells] $name] >= 0} {
-        error "diffpair: cell $name exists already"
-    }
     set device  [dict get $p device]
     set w       [dict get $p w]
     set l       [dict get $p l]
     set dummies [dict get $p dummies]
     set pattern [mildlatch::diffpair_pattern [dict get $p fingers] [dict get $p rows]]
+    set terminals [dict create]
+    foreach terminal {DA GA SA DB GB SB DUMMY} {
+        dict set terminals $terminal \
+            [expr {[dict exists $nets $terminal] ? [dict get $nets $terminal] : $terminal}]
+    }
 
-    # Rows of units
     set rows {}
     set index 0
     foreach line $pattern {
@@ -37,24 +42,39 @@ proc mildlatch::diffpair {name parameters} {
             # others are mirrored, so each side sees the same drain shape.
             set mirrored [expr {2 * $position >= $count}]
             switch -- $letter {
-                A { set s SA; set d DA; set g GA }
-                B { set s SB; set d DB; set g GB }
-                D { set s DUMMY; set d DUMMY; set g DUMMY }
+                A { lassign {SA DA GA} s d g }
+                B { lassign {SB DB GB} s d g }
+                D { lassign {DUMMY DUMMY DUMMY} s d g }
             }
+            set s [dict get $terminals $s]
+            set d [dict get $terminals $d]
+            set g [dict get $terminals $g]
             if {$mirrored} {
-                set left $d
-                set right $s
+                lassign [list $d $s] left right
             } else {
-                set left $s
-                set right $d
+                lassign [list $s $d] left right
             }
-            lappend items [dict create kind unit name "U${index}_$position" letter $letter \
+            lappend items [dict create kind unit name "${prefix}${index}_$position" letter $letter \
                                device $device w $w l $l left $left right $right gate $g]
             incr position
         }
         lappend rows $items
         incr index
     }
+    return $rows
+}
+
+proc mildlatch::diffpair {name parameters} {
+    set p [mildlatch::diffpair_check $parameters]
+    if {[lsearch [cellname list allcells] $name] >= 0} {
+        error "diffpair: cell $name exists already"
+    }
+    set device  [dict get $p device]
+    set w       [dict get $p w]
+    set l       [dict get $p l]
+    set dummies [dict get $p dummies]
+
+    set rows [mildlatch::diffpair_rows $parameters]
 
     set parent [cellname list self]
     load $name

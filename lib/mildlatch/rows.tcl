@@ -14,7 +14,7 @@ namespace eval mildlatch {
     variable via2_half     28
     variable via2_m2_long  37
     variable m3_half       33
-    variable column_pitch  132
+    variable column_pitch  126
     variable stub_half     26
     variable diff_gap      60
     variable implant_gap   80
@@ -49,6 +49,15 @@ proc mildlatch::via2 {x y} {
     mildlatch::rect metal3 [expr {$x - $m3_half}] [expr {$y - $m3_half}] \
         [expr {$x + $m3_half}] [expr {$y + $m3_half}]
     mildlatch::rect via2   [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc mildlatch::via3 {x y} {
+    set h 32
+    mildlatch::rect metal3 [expr {$x - $h - 18}] [expr {$y - $h - 18}] \
+        [expr {$x + $h + 18}] [expr {$y + $h + 18}]
+    mildlatch::rect metal4 [expr {$x - $h - 6}] [expr {$y - $h - 6}] \
+        [expr {$x + $h + 6}] [expr {$y + $h + 6}]
+    mildlatch::rect via3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 # ---------------------------------------------------------------------
@@ -304,69 +313,67 @@ proc mildlatch::pack_tracks {intervals} {
 }
 
 # ---------------------------------------------------------------------
-# Routing
+# Mirror images
 # ---------------------------------------------------------------------
 
-# Places and routes rows of units in the edit cell.
-#   rows     list of rows (bottom row first) as given to row_place
-#   options  dict with the keys below
-#     x0, y0           lower left corner of the rows
-#     columns          1: met3 columns join the regions of a net;
-#                      0: met1 jumpers beside the rows
-#     center           1: each row is centred on the widest
-#     gaps             row index -> extra space in um below that row
-#     keep             nets that need a track even with one terminal
-#     rails            net -> {x_left x_right}: tracks of that net run
-#                      to both x and end in a via1 there
-#     rail_nets        nets whose rails run rail_offset outside the rows
-#     rail_offset      distance of those rails from the rows
-#     rail_rows        net -> row indexes where its rail may be used
-#     blocked_columns  x positions where no met3 column may go
-# Returns a dict: rows (placed), row_y, bounds, extent {x1 y1 x2 y2},
-# sites (net -> list of {layer x1 y1 x2 y2}), columns (net -> x) and
-# rails (net -> {x_left x_right}).
-proc mildlatch::route_rows {rows options} {
-    variable track_pitch
-    variable track_half
-    variable via1_long
-    variable via2_m2_long
-    variable m3_half
-    variable column_pitch
-    variable stub_half
-    variable row_gap
-
-    set x0      [dict get $options x0]
-    set y0      [dict get $options y0]
-    set columns [dict get $options columns]
-    set rails   [expr {[dict exists $options rails] ? [dict get $options rails] : {}}]
-    set rail_nets [expr {[dict exists $options rail_nets] ? [dict get $options rail_nets] : {}}]
-    foreach net $rail_nets {
-        dict set rails $net {}
+# Net -> mirror image for a list of pairs {A1 B1 A2 B2 ...}.  Nets that
+# are not named are their own image.
+proc mildlatch::mirror_map {pairs} {
+    if {[llength $pairs] % 2 != 0} {
+        error "mildlatch: mirror pairs must come in twos, got {$pairs}"
     }
-    set keep    [expr {[dict exists $options keep] ? [dict get $options keep] : {}}]
+    set map [dict create]
+    foreach {a b} $pairs {
+        if {$a eq $b || [dict exists $map $a] || [dict exists $map $b]} {
+            error "mildlatch: net $a or $b is named twice in the mirror pairs"
+        }
+        dict set map $a $b
+        dict set map $b $a
+    }
+    return $map
+}
 
-    # Placement along x, each row centred on the widest when asked
+proc mildlatch::mirror_of {map net} {
+    if {[dict exists $map $net]} {
+        return [dict get $map $net]
+    }
+    return $net
+}
+
+# ---------------------------------------------------------------------
+# Routing steps
+# ---------------------------------------------------------------------
+
+# Places each row along x, centred on the widest when asked.  Returns
+# the placed rows and twice the x of the centre line, or an empty axis
+# when the rows are not centred.
+proc mildlatch::RoutePlace {rows options} {
+    set x0 [dict get $options x0]
     set placed {}
     foreach row $rows {
         lappend placed [mildlatch::row_place $row $x0]
     }
-    if {[dict exists $options center] && [dict get $options center]} {
-        set widest 0
-        foreach row $placed {
-            lassign [mildlatch::row_extent $row] ex1 ex2
-            set widest [expr {max($widest, $ex2 - $ex1)}]
-        }
-        set centred {}
-        foreach row $rows old $placed {
-            lassign [mildlatch::row_extent $old] ex1 ex2
-            set shift [expr {(($widest - ($ex2 - $ex1)) / 2 / 5) * 5}]
-            lappend centred [mildlatch::row_place $row [expr {$x0 + $shift}]]
-        }
-        set placed $centred
+    if {!([dict exists $options center] && [dict get $options center])} {
+        return [list $placed ""]
     }
-    set gaps [expr {[dict exists $options gaps] ? [dict get $options gaps] : {}}]
 
-    # Terminals and regions
+    set widest 0
+    foreach row $placed {
+        lassign [mildlatch::row_extent $row] ex1 ex2
+        set widest [expr {max($widest, $ex2 - $ex1)}]
+    }
+    set centred {}
+    foreach row $rows old $placed {
+        lassign [mildlatch::row_extent $old] ex1 ex2
+        set shift [expr {(($widest - ($ex2 - $ex1)) / 2 / 5) * 5}]
+        lappend centred [mildlatch::row_place $row [expr {$x0 + $shift}]]
+    }
+    return [list $centred [expr {2 * $x0 + $widest}]]
+}
+
+# Terminals and macro ports of each row, and every point of each net as
+# {row kind x}.
+proc mildlatch::RouteTerminals {placed} {
     set regions {}
     set net_points [dict create]
     set row_index 0
@@ -375,10 +382,9 @@ proc mildlatch::route_rows {rows options} {
         set macros [mildlatch::row_macro_ports $row]
         foreach term $terms {
             lassign $term net kind x
-            if {$net eq ""} {
-                continue
+            if {$net ne ""} {
+                dict lappend net_points $net [list $row_index $kind $x]
             }
-            dict lappend net_points $net [list $row_index $kind $x]
         }
         foreach port $macros {
             lassign $port net layer px1 py1 px2 py2
@@ -387,7 +393,12 @@ proc mildlatch::route_rows {rows options} {
         lappend regions [list $terms $macros]
         incr row_index
     }
+    list $regions $net_points
+}
 
+# Refuses a rail in a row of the other ring and a lone terminal, and
+# returns the nets that need joining across regions or down to y0.
+proc mildlatch::RouteNets {net_points rails keep reach options} {
     # Both rings share the rail x positions, so a rail net in a row of
     # the other ring would short the supplies through a rail via.
     if {[dict exists $options rail_rows]} {
@@ -406,12 +417,12 @@ proc mildlatch::route_rows {rows options} {
 
     # A lone terminal would get no track and stay open.
     dict for {net points} $net_points {
-        if {[llength $points] == 1 && ![dict exists $rails $net] && $net ni $keep} {
+        if {[llength $points] == 1 && ![dict exists $rails $net]
+            && $net ni $keep && $net ni $reach} {
             error "mildlatch: net $net has one terminal and is not kept for a port"
         }
     }
 
-    # Nets that need joining across regions
     set joined {}
     dict for {net points} $net_points {
         if {[dict exists $rails $net]} {
@@ -424,118 +435,224 @@ proc mildlatch::route_rows {rows options} {
                 lappend kinds $key
             }
         }
-        if {[llength $kinds] > 1} {
+        if {[llength $kinds] > 1 || $net in $reach} {
             lappend joined $net
         }
     }
+    return $joined
+}
 
-    # Columns or jumpers
-    set extents {}
-    foreach row $placed {
-        lappend extents [mildlatch::row_extent $row]
+# Wanted x of a net's column and the window that its macro tracks allow.
+proc mildlatch::ColumnWish {net net_points regions} {
+    variable via2_m2_long
+    set xs {}
+    foreach point [dict get $net_points $net] {
+        lappend xs [lindex $point 2]
     }
-    set xmin [lindex [lsort -integer -index 0 $extents] 0 0]
-    set xmax [lindex [lsort -integer -decreasing -index 1 $extents] 0 1]
-    set dmax [lindex [lsort -integer -decreasing -index 4 $extents] 0 4]
-
-    # Rails run out to the ring's centre lines beside the rows.
-    if {[llength $rail_nets] > 0} {
-        set offset [dict get $options rail_offset]
-        foreach net $rail_nets {
-            dict set rails $net [list [expr {$xmin - $offset}] [expr {$xmax + $offset}]]
+    set want [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+    set lo ""
+    set hi ""
+    foreach region $regions {
+        foreach port [lindex $region 1] {
+            lassign $port pnet layer px1 py1 px2 py2
+            if {$pnet ne $net} {
+                continue
+            }
+            set a [expr {$px1 + $via2_m2_long}]
+            set b [expr {$px2 - $via2_m2_long}]
+            set lo [expr {$lo eq "" ? $a : max($lo, $a)}]
+            set hi [expr {$hi eq "" ? $b : min($hi, $b)}]
         }
+    }
+    list $want $lo $hi
+}
+
+# Nearest free column x to want.  The candidates are a 10-unit grid
+# about want and the places one pitch beside each taken column, which
+# pack columns tightly.  A mirrored search keeps x left of the axis and
+# needs its image free too.  Columns share an x when their channels
+# {first last} leave a whole channel between them; taken holds
+# {x first last}.
+proc mildlatch::ColumnSearch {want lo hi xmin xmax taken axis2 rows} {
+    variable column_pitch
+    variable m3_half
+    set places [list $want]
+    for {set k 1} {$k < 400} {incr k} {
+        lappend places [expr {(($want + $k * 10) / 5) * 5}] [expr {(($want - $k * 10) / 5) * 5}]
+    }
+    foreach t $taken {
+        lappend places [expr {[lindex $t 0] - $column_pitch}] [expr {[lindex $t 0] + $column_pitch}]
+    }
+    set ordered {}
+    foreach x [lsort -integer -unique $places] {
+        lappend ordered [list [expr {abs($x - $want)}] $x]
+    }
+    lassign $rows first last
+    foreach entry [lsort -integer -index 0 [lsort -integer -index 1 $ordered]] {
+        set x [lindex $entry 1]
+        if {$lo ne "" && ($x < $lo || $x > $hi)} {
+            continue
+        }
+        if {$x < $xmin + $m3_half || $x > $xmax - $m3_half} {
+            continue
+        }
+        set candidates [list $x]
+        if {$axis2 ne ""} {
+            if {$axis2 - 2 * $x < $column_pitch} {
+                continue
+            }
+            lappend candidates [expr {$axis2 - $x}]
+        }
+        set clash 0
+        foreach c $candidates {
+            foreach t $taken {
+                lassign $t tx tfirst tlast
+                if {abs($tx - $c) < $column_pitch
+                    && $first <= $tlast + 1 && $tfirst <= $last + 1} {
+                    set clash 1
+                }
+            }
+        }
+        if {!$clash} {
+            return $candidates
+        }
+    }
+    return ""
+}
+
+# Column x positions (net -> list of x), tightest windows first.  With
+# mirror pairs, each other net that reaches y0 takes the axis or a
+# mirrored pair of x, then the first net of each pair takes the x
+# nearest its wish left of the axis and its partner the image of that x,
+# and the remaining nets take the nearest free x.
+proc mildlatch::RouteColumns {joined net_points regions xmin xmax options axis2 reach} {
+    variable column_pitch
+    set taken {}
+    if {[dict exists $options blocked_columns]} {
+        foreach x [dict get $options blocked_columns] {
+            lappend taken [list $x -1000000 1000000]
+        }
+    }
+    set map {}
+    set firsts {}
+    if {$axis2 ne ""} {
+        set pairs [dict get $options mirror]
+        set map [mildlatch::mirror_map $pairs]
+        foreach {a b} $pairs {
+            lappend firsts $a
+        }
+    }
+
+    set order {}
+    foreach net $joined {
+        lassign [mildlatch::ColumnWish $net $net_points $regions] want lo hi
+        set width [expr {$lo eq "" ? 1000000 : $hi - $lo}]
+        set image [mildlatch::mirror_of $map $net]
+        set class 2
+        if {$image ne $net} {
+            if {$net ni $firsts} {
+                continue
+            }
+            if {($net in $reach) != ($image in $reach) || $image ni $joined} {
+                error "mildlatch: mirror pair $net $image must both have columns and reach alike"
+            }
+            set class 0
+        } elseif {$axis2 ne "" && $net in $reach} {
+            set class 1
+        }
+        # Channels that the column passes, numbered 2 r for the source
+        # and drain channel of row r and 2 r + 1 for its gate channel.
+        set indexes {}
+        foreach member [lsort -unique [list $net $image]] {
+            foreach point [dict get $net_points $member] {
+                lassign $point row kind
+                if {$kind ne "gate"} {
+                    lappend indexes [expr {2 * $row}]
+                }
+                if {$kind ne "sd"} {
+                    lappend indexes [expr {2 * $row + 1}]
+                }
+            }
+        }
+        set rows [list [tcl::mathfunc::min {*}$indexes] [tcl::mathfunc::max {*}$indexes]]
+        if {$net in $reach} {
+            lset rows 0 -1
+        }
+        lappend order [list $class $width $net $want $lo $hi $rows]
     }
 
     set column_x [dict create]
-    if {$columns} {
-        set taken {}
-        if {[dict exists $options blocked_columns]} {
-            set taken [dict get $options blocked_columns]
-        }
-        set order {}
-        foreach net $joined {
-            set xs {}
-            foreach point [dict get $net_points $net] {
-                lappend xs [lindex $point 2]
+    # The nets about the axis go first, so that one of them gets it.
+    foreach entry [lsort -integer -command {apply {{a b} {
+        set ranks {1 0 0 1 2 2}
+        expr {[dict get $ranks [lindex $a 0]] - [dict get $ranks [lindex $b 0]]}
+    }}} [lsort -integer -index 1 $order]] {
+        lassign $entry class width net want lo hi rows
+        set found ""
+        switch -- $class {
+            0 {
+                set found [mildlatch::ColumnSearch [expr {min($want, ($axis2 - $column_pitch) / 2)}] \
+                               $lo $hi $xmin $xmax $taken $axis2 $rows]
             }
-            set lo [tcl::mathfunc::min {*}$xs]
-            set hi [tcl::mathfunc::max {*}$xs]
-            set want [expr {($lo + $hi) / 2}]
-            # Macro tracks bound where a column may land.
-            set allow_lo ""
-            set allow_hi ""
-            foreach r $regions {
-                foreach port [lindex $r 1] {
-                    lassign $port pnet layer px1 py1 px2 py2
-                    if {$pnet ne $net} {
-                        continue
-                    }
-                    set a [expr {$px1 + $via2_m2_long}]
-                    set b [expr {$px2 - $via2_m2_long}]
-                    set allow_lo [expr {$allow_lo eq "" ? $a : max($allow_lo, $a)}]
-                    set allow_hi [expr {$allow_hi eq "" ? $b : min($allow_hi, $b)}]
-                }
-            }
-            lappend order [list $net $want $allow_lo $allow_hi]
-        }
-        # Tightest windows first
-        set sorted {}
-        foreach entry $order {
-            lassign $entry net want lo hi
-            set width [expr {$lo eq "" ? 1000000 : $hi - $lo}]
-            lappend sorted [list $width {*}$entry]
-        }
-        foreach entry [lsort -integer -index 0 $sorted] {
-            lassign $entry width net want lo hi
-            set best ""
-            for {set k 0} {$k < 400} {incr k} {
-                foreach sign {1 -1} {
-                    set x [expr {$want + $sign * $k * 10}]
-                    set x [expr {($x / 5) * 5}]
-                    if {$lo ne "" && ($x < $lo || $x > $hi)} {
-                        continue
-                    }
-                    if {$x < $xmin + $m3_half || $x > $xmax - $m3_half} {
-                        continue
-                    }
-                    set clash 0
-                    foreach t $taken {
-                        if {abs($t - $x) < $column_pitch} {
-                            set clash 1
-                            break
-                        }
-                    }
-                    if {!$clash} {
-                        set best $x
-                        break
+            1 {
+                if {$axis2 % 2 == 0} {
+                    set middle [expr {$axis2 / 2}]
+                    set found [mildlatch::ColumnSearch $middle [expr {$middle - 4}] \
+                                   [expr {$middle + 4}] $xmin $xmax $taken "" $rows]
+                    if {$found ne $middle} {
+                        set found ""
                     }
                 }
-                if {$best ne ""} {
-                    break
+                if {$found eq ""} {
+                    set found [mildlatch::ColumnSearch [expr {($axis2 - $column_pitch) / 2}] \
+                                   $lo $hi $xmin $xmax $taken $axis2 $rows]
                 }
             }
-            if {$best eq ""} {
-                error "mildlatch: no free column for net $net"
+            2 {
+                set found [mildlatch::ColumnSearch $want $lo $hi $xmin $xmax $taken "" $rows]
             }
-            lappend taken $best
-            dict set column_x $net $best
         }
-    } else {
-        set jx [expr {$dmax + 60 + $stub_half}]
-        foreach net $joined {
-            dict set column_x $net $jx
-            incr jx $track_pitch
+        if {$found eq ""} {
+            error "mildlatch: no free column for net $net"
+        }
+        foreach x $found {
+            lappend taken [list $x {*}$rows]
+        }
+        if {$class == 0} {
+            dict set column_x $net [list [lindex $found 0]]
+            dict set column_x [mildlatch::mirror_of $map $net] [list [lindex $found 1]]
+        } else {
+            dict set column_x $net $found
         }
     }
+    return $column_x
+}
 
-    # Tracks per region
-    set row_layouts {}
+# Metal1 jumpers beside the rows join the regions of a net when there
+# are no columns.
+proc mildlatch::RouteJumpers {joined dmax} {
+    variable stub_half
+    variable track_pitch
+    set column_x [dict create]
+    set jx [expr {$dmax + 60 + $stub_half}]
+    foreach net $joined {
+        dict set column_x $net [list $jx]
+        incr jx $track_pitch
+    }
+    return $column_x
+}
+
+# Tracks of each region as {net x1 x2 slot} per kind (sd, gate).
+proc mildlatch::RouteChannels {regions rails column_x keep ties} {
+    variable via1_long
+    variable via2_m2_long
+    set layouts {}
     set row_index 0
-    foreach row $placed terms_macros $regions {
-        lassign $terms_macros terms macros
+    foreach terms_macros $regions {
+        set terms [lindex $terms_macros 0]
         set by_region [dict create sd {} gate {}]
         foreach term $terms {
-            lassign $term net kind x ylo yhi
+            lassign $term net kind x
             if {$net ne ""} {
                 dict update by_region $kind region {
                     dict lappend region $net $x
@@ -546,6 +663,10 @@ proc mildlatch::route_rows {rows options} {
         foreach kind {sd gate} {
             set intervals {}
             dict for {net xs} [dict get $by_region $kind] {
+                if {$kind eq "sd" && [dict exists $ties $net]
+                    && $row_index in [dict get $ties $net]} {
+                    continue
+                }
                 if {[dict exists $rails $net]} {
                     lassign [dict get $rails $net] rl rr
                     lappend intervals [list $net [expr {$rl - $via1_long}] [expr {$rr + $via1_long}]]
@@ -556,7 +677,7 @@ proc mildlatch::route_rows {rows options} {
                 }
                 set all $xs
                 if {[dict exists $column_x $net]} {
-                    lappend all [dict get $column_x $net]
+                    lappend all {*}[dict get $column_x $net]
                 }
                 set lo [tcl::mathfunc::min {*}$all]
                 set hi [tcl::mathfunc::max {*}$all]
@@ -564,21 +685,69 @@ proc mildlatch::route_rows {rows options} {
             }
             dict set tracks $kind [mildlatch::pack_tracks $intervals]
         }
-        lappend row_layouts $tracks
+        lappend layouts $tracks
         incr row_index
     }
+    return $layouts
+}
 
-    # Heights of each row
+# Rail nets tied sideways: in the listed rows each source or drain strip
+# of the net must be the outermost strip of its row, and a metal1 bar
+# joins it to the rail line beside the row, so it needs no track.
+proc mildlatch::RouteTies {placed row_y regions rails ties} {
+    variable stub_half
+    set row_index 0
+    foreach base $row_y terms_macros $regions {
+        set terms [lindex $terms_macros 0]
+        set xs {}
+        foreach term $terms {
+            if {[lindex $term 1] eq "sd"} {
+                lappend xs [lindex $term 2]
+            }
+        }
+        dict for {net rows} $ties {
+            if {$row_index ni $rows} {
+                continue
+            }
+            if {![dict exists $rails $net]} {
+                error "mildlatch: tied net $net has no rail"
+            }
+            lassign [dict get $rails $net] rl rr
+            foreach term $terms {
+                lassign $term tnet kind x ylo yhi
+                if {$tnet ne $net || $kind ne "sd"} {
+                    continue
+                }
+                if {$x == [tcl::mathfunc::min {*}$xs]} {
+                    set x1 $rl
+                    set x2 [expr {$x + $stub_half}]
+                } elseif {$x == [tcl::mathfunc::max {*}$xs]} {
+                    set x1 [expr {$x - $stub_half}]
+                    set x2 $rr
+                } else {
+                    error "mildlatch: tied net $net has a strip inside row $row_index"
+                }
+                mildlatch::rect metal1 $x1 [expr {$base + $ylo}] $x2 [expr {$base + $yhi}]
+            }
+        }
+        incr row_index
+    }
+}
+
+# Height of each row from its tracks: base y of each row's body and
+# {sd_first gate_first bottom top} relative to that base.
+proc mildlatch::RouteHeights {placed regions layouts extents y0 gaps} {
+    variable track_pitch
+    variable via1_long
+    variable row_gap
     set y $y0
     set row_y {}
     set row_geometry {}
-    foreach row $placed terms_macros $regions tracks $row_layouts extent $extents {
-        lassign $terms_macros terms macros
-        lassign $extent ex1 ex2 top
-
+    foreach row $placed terms_macros $regions tracks $layouts extent $extents {
+        set terms [lindex $terms_macros 0]
+        set top [lindex $extent 2]
         set sd_top ""
         set gate_top 0
-        set body_bottom -26
         foreach term $terms {
             lassign $term net kind x ylo yhi
             if {$kind eq "sd"} {
@@ -587,42 +756,39 @@ proc mildlatch::route_rows {rows options} {
                 set gate_top [expr {max($gate_top, $yhi)}]
             }
         }
-        set sd_slots 0
-        foreach t [dict get $tracks sd] {
-            set sd_slots [expr {max($sd_slots, [lindex $t 3] + 1)}]
-        }
-        set gate_slots 0
-        foreach t [dict get $tracks gate] {
-            set gate_slots [expr {max($gate_slots, [lindex $t 3] + 1)}]
-        }
         if {$sd_top eq ""} {
             set sd_top 0
         }
-        set sd_first [expr {$sd_top - $via1_long}]
-        set sd_last  [expr {$sd_first - ($sd_slots - 1) * $track_pitch}]
+        set slots [dict create sd 0 gate 0]
+        foreach kind {sd gate} {
+            foreach t [dict get $tracks $kind] {
+                dict set slots $kind [expr {max([dict get $slots $kind], [lindex $t 3] + 1)}]
+            }
+        }
+        set sd_first   [expr {$sd_top - $via1_long}]
+        set sd_last    [expr {$sd_first - ([dict get $slots sd] - 1) * $track_pitch}]
         set gate_first [expr {$gate_top + 10}]
-        set gate_last  [expr {$gate_first + ($gate_slots - 1) * $track_pitch}]
+        set gate_last  [expr {$gate_first + ([dict get $slots gate] - 1) * $track_pitch}]
 
-        set bottom $body_bottom
-        if {$sd_slots > 0} {
+        set bottom -26
+        if {[dict get $slots sd] > 0} {
             set bottom [expr {min($bottom, $sd_last - $via1_long)}]
         }
-        set row_top $top
-        if {$gate_slots > 0} {
-            set row_top [expr {max($row_top, $gate_last + $via1_long)}]
+        if {[dict get $slots gate] > 0} {
+            set top [expr {max($top, $gate_last + $via1_long)}]
         }
-        set row_number [llength $row_y]
-        if {[dict exists $gaps $row_number]} {
-            incr y [mildlatch::iu [dict get $gaps $row_number]]
+        if {[dict exists $gaps [llength $row_y]]} {
+            incr y [mildlatch::iu [dict get $gaps [llength $row_y]]]
         }
         set base [expr {$y - $bottom}]
         lappend row_y $base
-        lappend row_geometry [list $sd_first $gate_first $bottom $row_top]
-        set y [expr {$base + $row_top + $row_gap}]
+        lappend row_geometry [list $sd_first $gate_first $bottom $top]
+        set y [expr {$base + $top + $row_gap}]
     }
-    set ytop [expr {$y - $row_gap}]
+    list $row_y $row_geometry [expr {$y - $row_gap}]
+}
 
-    # Units and macros
+proc mildlatch::RouteDrawUnits {placed row_y} {
     foreach row $placed base $row_y {
         foreach item $row {
             set ox [dict get $item ox]
@@ -639,11 +805,40 @@ proc mildlatch::route_rows {rows options} {
             }
         }
     }
+}
 
-    # Stubs, vias and tracks
+# Stubs from the terminals to one track, with their via1.
+proc mildlatch::DrawStubs {terms net kind tx1 tx2 ty base} {
+    variable via1_long
+    variable stub_half
+    foreach term $terms {
+        lassign $term tnet tkind x ylo yhi
+        if {$tnet ne $net || $tkind ne $kind || $x < $tx1 || $x > $tx2} {
+            continue
+        }
+        set ylo [expr {$base + $ylo}]
+        set yhi [expr {$base + $yhi}]
+        if {$kind eq "sd"} {
+            if {$ty - $via1_long < $ylo} {
+                mildlatch::rect metal1 [expr {$x - $stub_half}] [expr {$ty - $via1_long}] \
+                    [expr {$x + $stub_half}] [expr {$ylo + 10}]
+            }
+        } else {
+            mildlatch::rect metal1 [expr {$x - $stub_half}] [expr {$yhi - 10}] \
+                [expr {$x + $stub_half}] [expr {$ty + $via1_long}]
+        }
+        mildlatch::via1 $x $ty
+    }
+}
+
+# Tracks, stubs and rail vias; returns {sites net_tracks}.
+proc mildlatch::RouteDrawTracks {placed row_y regions layouts geometries rails} {
+    variable track_pitch
+    variable track_half
+    variable via1_long
     set sites [dict create]
     set net_tracks [dict create]
-    foreach row $placed base $row_y terms_macros $regions tracks $row_layouts geometry $row_geometry {
+    foreach base $row_y terms_macros $regions tracks $layouts geometry $geometries {
         lassign $terms_macros terms macros
         lassign $geometry sd_first gate_first
         foreach kind {sd gate} {
@@ -654,30 +849,11 @@ proc mildlatch::route_rows {rows options} {
                 } else {
                     set ty [expr {$base + $gate_first + $slot * $track_pitch}]
                 }
-                mildlatch::rect metal2 $tx1 [expr {$ty - $track_half}] $tx2 [expr {$ty + $track_half}]
-                dict lappend sites $net [list metal2 $tx1 [expr {$ty - $track_half}] $tx2 [expr {$ty + $track_half}]]
+                set box [list $tx1 [expr {$ty - $track_half}] $tx2 [expr {$ty + $track_half}]]
+                mildlatch::rect metal2 {*}$box
+                dict lappend sites $net [list metal2 {*}$box]
                 dict lappend net_tracks $net $ty
-                foreach term $terms {
-                    lassign $term tnet tkind x ylo yhi
-                    if {$tnet ne $net || $tkind ne $kind} {
-                        continue
-                    }
-                    if {$x < $tx1 || $x > $tx2} {
-                        continue
-                    }
-                    set ylo [expr {$base + $ylo}]
-                    set yhi [expr {$base + $yhi}]
-                    if {$kind eq "sd"} {
-                        if {$ty - $via1_long < $ylo} {
-                            mildlatch::rect metal1 [expr {$x - $stub_half}] [expr {$ty - $via1_long}] \
-                                [expr {$x + $stub_half}] [expr {$ylo + 10}]
-                        }
-                    } else {
-                        mildlatch::rect metal1 [expr {$x - $stub_half}] [expr {$yhi - 10}] \
-                            [expr {$x + $stub_half}] [expr {$ty + $via1_long}]
-                    }
-                    mildlatch::via1 $x $ty
-                }
+                mildlatch::DrawStubs $terms $net $kind $tx1 $tx2 $ty $base
                 if {[dict exists $rails $net]} {
                     foreach rx [dict get $rails $net] {
                         mildlatch::via1 $rx $ty
@@ -689,11 +865,11 @@ proc mildlatch::route_rows {rows options} {
             lassign $port net layer px1 py1 px2 py2
             set py1 [expr {$base + $py1}]
             set py2 [expr {$base + $py2}]
-            dict lappend net_tracks $net [expr {($py1 + $py2) / 2}]
+            set ty  [expr {($py1 + $py2) / 2}]
+            dict lappend net_tracks $net $ty
             dict lappend sites $net [list $layer $px1 $py1 $px2 $py2]
             if {[dict exists $rails $net]} {
                 lassign [dict get $rails $net] rl rr
-                set ty [expr {($py1 + $py2) / 2}]
                 mildlatch::rect metal2 [expr {$rl - $via1_long}] [expr {$ty - $track_half}] \
                     [expr {$rr + $via1_long}] [expr {$ty + $track_half}]
                 mildlatch::via1 $rl $ty
@@ -701,40 +877,140 @@ proc mildlatch::route_rows {rows options} {
             }
         }
     }
+    list $sites $net_tracks
+}
 
-    # Columns or jumpers
-    dict for {net cx} $column_x {
+# Metal3 columns, or metal1 jumpers, through every track of a net.  The
+# column of a net that reaches y0 runs down to y0.
+proc mildlatch::RouteDrawColumns {column_x net_tracks columns reach y0 sites_name} {
+    upvar 1 $sites_name sites
+    variable m3_half
+    variable stub_half
+    variable via1_long
+    dict for {net xs} $column_x {
         set ys [lsort -integer [dict get $net_tracks $net]]
         set lo [lindex $ys 0]
         set hi [lindex $ys end]
-        if {$columns} {
-            set c1 [expr {$lo - $m3_half}]
-            set c2 [expr {$hi + $m3_half}]
-            mildlatch::rect metal3 [expr {$cx - $m3_half}] $c1 [expr {$cx + $m3_half}] $c2
-            foreach ty $ys {
-                mildlatch::via2 $cx $ty
-            }
-            dict lappend sites $net [list metal3 [expr {$cx - $m3_half}] $c1 [expr {$cx + $m3_half}] $c2]
-        } else {
-            mildlatch::rect metal1 [expr {$cx - $stub_half}] [expr {$lo - $via1_long}] \
-                [expr {$cx + $stub_half}] [expr {$hi + $via1_long}]
-            foreach ty $ys {
-                mildlatch::via1 $cx $ty
+        foreach cx $xs {
+            if {$columns} {
+                set c1 [expr {$net in $reach ? $y0 : $lo - $m3_half}]
+                set c2 [expr {$hi + $m3_half}]
+                mildlatch::rect metal3 [expr {$cx - $m3_half}] $c1 [expr {$cx + $m3_half}] $c2
+                foreach ty $ys {
+                    mildlatch::via2 $cx $ty
+                }
+                dict lappend sites $net [list metal3 [expr {$cx - $m3_half}] $c1 [expr {$cx + $m3_half}] $c2]
+            } else {
+                mildlatch::rect metal1 [expr {$cx - $stub_half}] [expr {$lo - $via1_long}] \
+                    [expr {$cx + $stub_half}] [expr {$hi + $via1_long}]
+                foreach ty $ys {
+                    mildlatch::via1 $cx $ty
+                }
             }
         }
     }
+}
+
+# ---------------------------------------------------------------------
+# Routing
+# ---------------------------------------------------------------------
+
+# Places and routes rows of units in the edit cell.
+#   rows     list of rows (bottom row first) as given to row_place
+#   options  dict with the keys below
+#     x0, y0           lower left corner of the rows
+#     columns          1: met3 columns join the regions of a net;
+#                      0: met1 jumpers beside the rows
+#     center           1: each row is centred on the widest
+#     mirror           pairs {A1 B1 A2 B2 ...}, with centre 1: the
+#                      columns of each pair are mirror images about the
+#                      centre line of the rows
+#     reach            nets whose columns run down to y0, where the
+#                      image of the cell rotated by 180 degrees about
+#                      (axis, y0) continues them; with mirror pairs each
+#                      such net that is not in a pair gets a column on
+#                      the axis or a mirrored pair of columns
+#     gaps             row index -> extra space in um below that row
+#     keep             nets that need a track even with one terminal
+#     rails            net -> {x_left x_right}: tracks of that net run
+#                      to both x and end in a via1 there
+#     rail_nets        nets whose rails run rail_offset outside the rows
+#     rail_offset      distance of those rails from the rows
+#     rail_rows        net -> row indexes where its rail may be used
+#     ties             rail net -> row indexes where its strips are all at
+#                      the ends of the row and join the rail line by a
+#                      metal1 bar instead of a track
+#     blocked_columns  x positions where no met3 column may go
+# Returns a dict: rows (placed), row_y, bounds, extent {x1 y1 x2 y2},
+# sites (net -> list of {layer x1 y1 x2 y2}), columns (net -> list of
+# x), rails (net -> {x_left x_right}) and axis2 (twice the x of the
+# centre line, or empty without mirror pairs).
+proc mildlatch::route_rows {rows options} {
+    variable via1_long
+
+    set columns [dict get $options columns]
+    set keep [expr {[dict exists $options keep] ? [dict get $options keep] : {}}]
+    set gaps [expr {[dict exists $options gaps] ? [dict get $options gaps] : {}}]
+    set rails [expr {[dict exists $options rails] ? [dict get $options rails] : {}}]
+    set rail_nets [expr {[dict exists $options rail_nets] ? [dict get $options rail_nets] : {}}]
+    foreach net $rail_nets {
+        dict set rails $net {}
+    }
+
+    set reach [expr {[dict exists $options reach] ? [dict get $options reach] : {}}]
+
+    lassign [mildlatch::RoutePlace $rows $options] placed axis2
+    if {![dict exists $options mirror]} {
+        set axis2 ""
+    } elseif {$axis2 eq ""} {
+        error "mildlatch: mirror pairs need centred rows"
+    }
+    lassign [mildlatch::RouteTerminals $placed] regions net_points
+    set joined [mildlatch::RouteNets $net_points $rails $keep $reach $options]
+
+    # Extent of the rows
+    set extents {}
+    foreach row $placed {
+        lappend extents [mildlatch::row_extent $row]
+    }
+    set xmin [lindex [lsort -integer -index 0 $extents] 0 0]
+    set xmax [lindex [lsort -integer -decreasing -index 1 $extents] 0 1]
+    set dmax [lindex [lsort -integer -decreasing -index 4 $extents] 0 4]
+
+    # Rails run out to the ring's centre lines beside the rows.
+    foreach net $rail_nets {
+        set offset [dict get $options rail_offset]
+        dict set rails $net [list [expr {$xmin - $offset}] [expr {$xmax + $offset}]]
+    }
+
+    if {$columns} {
+        set column_x [mildlatch::RouteColumns $joined $net_points $regions $xmin $xmax \
+                          $options $axis2 $reach]
+    } else {
+        set column_x [mildlatch::RouteJumpers $joined $dmax]
+    }
+    set ties [expr {[dict exists $options ties] ? [dict get $options ties] : {}}]
+    set layouts [mildlatch::RouteChannels $regions $rails $column_x $keep $ties]
+    lassign [mildlatch::RouteHeights $placed $regions $layouts $extents \
+                 [dict get $options y0] $gaps] row_y geometries ytop
+
+    mildlatch::RouteDrawUnits $placed $row_y
+    lassign [mildlatch::RouteDrawTracks $placed $row_y $regions $layouts $geometries $rails] \
+        sites net_tracks
+    mildlatch::RouteDrawColumns $column_x $net_tracks $columns $reach [dict get $options y0] sites
+    mildlatch::RouteTies $placed $row_y $regions $rails $ties
 
     set jx_max $xmax
     if {!$columns && [dict size $column_x] > 0} {
-        set jx_max [expr {max($xmax, [tcl::mathfunc::max {*}[dict values $column_x]] + $via1_long)}]
+        set jx_max [expr {max($xmax, [tcl::mathfunc::max {*}[concat {*}[dict values $column_x]]] + $via1_long)}]
     }
     set bounds {}
-    foreach geometry $row_geometry base $row_y {
+    foreach geometry $geometries base $row_y {
         lassign $geometry sd_first gate_first bottom row_top
         lappend bounds [list [expr {$base + $bottom}] [expr {$base + $row_top}]]
     }
-    return [dict create rows $placed row_y $row_y bounds $bounds sites $sites columns $column_x rails $rails \
-                extent [list $xmin $y0 $jx_max $ytop]]
+    return [dict create rows $placed row_y $row_y bounds $bounds sites $sites columns $column_x \
+                rails $rails extent [list $xmin [dict get $options y0] $jx_max $ytop] axis2 $axis2]
 }
 
 # ---------------------------------------------------------------------
@@ -756,10 +1032,14 @@ proc mildlatch::top_label {name site} {
     mildlatch::label_port $name $layer $x1 $y1 $x2 $y2
 }
 
-# Places a subcell with its origin at (x, y) under an instance name.
-proc mildlatch::place {cell instance x y} {
+# Places a subcell with its origin at (x, y) under an instance name,
+# turned by orientation (0, 90, 180 or 270 degrees) about that origin.
+proc mildlatch::place {cell instance x y {orientation 0}} {
+    if {$orientation ni {0 90 180 270}} {
+        error "mildlatch: orientation must be 0, 90, 180 or 270, got $orientation"
+    }
     box values $x $y $x $y
-    set made [getcell $cell child 0 0]
+    set made [getcell $cell child 0 0 $orientation]
     select cell $made
     identify $instance
     select clear
