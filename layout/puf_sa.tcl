@@ -2,107 +2,109 @@
 # puf_sa.tcl    Layout of the puf_sa sense amplifier
 # ---------------------------------------------------------------------
 
+# A line mirror cannot hold a cross-coupled pair: LA must reach the
+# gates on the LB side, so it would cross the axis at the very point
+# where its image LB crosses.  The block is therefore drawn as one half
+# and the same half turned by 180 degrees about the centre of the latch.
+# The turned half carries side B of every pair, so each pair net is the
+# exact point image of its partner, with no crossing between them.
 
 # ---------------------------------------------------------------------
 # Settings
 # ---------------------------------------------------------------------
 
-set ring_margin   0.20
+set ring_margin   0.12
+set band_margin   0.15
 set ring_width    0.43
-set well_gap      0.30
+set well_gap      0.00
+set centre_gap    0.15
+set strap_half    0.20
 
 set nfet          sky130_fd_pr__nfet_01v8
 set pfet_hvt      sky130_fd_pr__pfet_01v8_hvt
-
-load puf_sa
-units internal
+set pfet_lvt      sky130_fd_pr__pfet_01v8_lvt
 
 # ---------------------------------------------------------------------
-# Matched pairs
+# Rows of the half, from the centre line outward
 # ---------------------------------------------------------------------
-
-set input_pair [mildlatch::diffpair puf_sa_input_pair {
-    device sky130_fd_pr__pfet_01v8      w 2  l 0.6  fingers 4  rows 1  dummies 1
-}]
-set latch_p [mildlatch::diffpair puf_sa_latch_p {
-    device sky130_fd_pr__pfet_01v8_lvt  w 1  l 0.5  fingers 2  rows 1  dummies 1
-}]
-set latch_n [mildlatch::diffpair puf_sa_latch_n {
-    device sky130_fd_pr__nfet_01v8      w 1  l 0.5  fingers 2  rows 1  dummies 1
-}]
-
-proc macro {name cell nets} {
-    dict create kind macro name $name cell $cell \
-        bbox [mildlatch::cell_bbox $cell] nets $nets
-}
 
 proc unit {name device w l left right gate} {
     dict create kind unit name $name device $device w $w l $l \
         left $left right $right gate $gate
 }
 
-# ---------------------------------------------------------------------
-# Rows, bottom first
-# ---------------------------------------------------------------------
+# Input pair in ABBA order between two units of the tail switch; the
+# turned half adds the BAAB row below the centre line.  The dummies are
+# tied to TAIL, so that VDD reaches this row only at its ends.
+set input_row [concat \
+    [list [unit MTA   $pfet_hvt 3    0.35  VDD   TAIL  SAEB]] \
+    [lindex [mildlatch::diffpair_rows {
+        device pfet_01v8  w 3  l 0.35  fingers 2  rows 1  dummies 1
+    } {DA DA  GA BL  SA TAIL  DB DB  GB BLB  SB TAIL  DUMMY TAIL} MI] 0] \
+    [list [unit MTB   $pfet_hvt 3    0.35  TAIL  VDD   SAEB]]]
 
-# Resets, SAE inverter pull-down, hold latch and buffer pull-downs
-set row_nmos [list \
-    [unit MRB   $nfet 0.42 0.15  BL    VSS   RST ] \
-    [unit MRBB  $nfet 0.42 0.15  VSS   BLB   RST ] \
-    [unit MR1   $nfet 0.42 0.15  DA    VSS   SAEB] \
-    [unit MR3   $nfet 0.42 0.15  LA    VSS   SAEB] \
-    [unit MR4   $nfet 0.42 0.15  VSS   LB    SAEB] \
-    [unit MR2   $nfet 0.42 0.15  VSS   DB    SAEB] \
-    [unit MISN  $nfet 0.42 0.5   SAEB  VSS   SAE ] \
-    [unit MSN1  $nfet 0.42 0.5   HQB   VSS   LB  ] \
-    [unit MSN2  $nfet 0.42 0.5   VSS   HQB   HQ  ] \
-    [unit MBN   $nfet 0.42 0.5   Q     VSS   HQB ] \
-    [unit MRN1  $nfet 0.42 0.5   HQ    VSS   LA  ] \
-    [unit MRN2  $nfet 0.42 0.5   VSS   HQ    HQB ]]
+# Latch PMOS M3 (M4 in the turned half), SAE inverter, NOR2 stack and
+# output buffer.  M3 needs no dummies, since the turned half gives M4
+# the same neighbours.  Each NOR2 PMOS is two parallel units of half
+# width, which keeps the row low.  The turned buffer is driven by HQ
+# and balances the load of the hold latch; its output is left open.
+set pmos_row [list \
+    [unit M3A   $pfet_lvt 1    0.35  DA    LA    LB  ] \
+    [unit M3B   $pfet_lvt 1    0.35  LA    DA    LB  ] \
+    [unit MRP1A $pfet_hvt 1.25 0.15  VDD   NR    LA  ] \
+    [unit MRP1B $pfet_hvt 1.25 0.15  NR    VDD   LA  ] \
+    [unit MRP2A $pfet_hvt 1.25 0.15  NR    HQ    HQB ] \
+    [unit MRP2B $pfet_hvt 1.25 0.15  HQ    NR    HQB ] \
+    [unit MISP  $pfet_hvt 1    0.25  SAEB  VDD   SAE ] \
+    [unit MBP   $pfet_hvt 2    0.25  VDD   Q     HQB ]]
 
-set row_latch_n [list [macro latch_n $latch_n {
-    DA LA  GA LB  SA VSS  DB LB  GB LA  SB VSS  DUMMY VSS
-}]]
-
-set row_latch_p [list [macro latch_p $latch_p {
-    DA LA  GA LB  SA DA  DB LB  GB LA  SB DB  DUMMY VDD
-}]]
-
-set row_input [list [macro input_pair $input_pair {
-    DA DA  GA BL  SA TAIL  DB DB  GB BLB  SB TAIL  DUMMY VDD
-}]]
-
-# Tail switch, SAE inverter pull-up, hold latch and buffer pull-ups
-set row_pmos [list \
-    [unit MT0   $pfet_hvt 2    0.5   VDD   TAIL  SAEB] \
-    [unit MT1   $pfet_hvt 2    0.5   TAIL  VDD   SAEB] \
-    [unit MT2   $pfet_hvt 2    0.5   VDD   TAIL  SAEB] \
-    [unit MT3   $pfet_hvt 2    0.5   TAIL  VDD   SAEB] \
-    [unit MISP  $pfet_hvt 0.84 0.35  SAEB  VDD   SAE ] \
-    [unit MSP1  $pfet_hvt 1.68 0.35  VDD   NS    LB  ] \
-    [unit MSP2  $pfet_hvt 1.68 0.35  NS    HQB   HQ  ] \
-    [unit MBP   $pfet_hvt 0.84 0.35  Q     VDD   HQB ] \
-    [unit MRP1  $pfet_hvt 1.68 0.35  VDD   NR    LA  ] \
-    [unit MRP2  $pfet_hvt 1.68 0.35  NR    HQ    HQB ]]
+# Resets, latch NMOS M5 (M6 in the turned half) and the NMOS of the
+# SAE inverter, NOR2 and buffer
+set nmos_row [list \
+    [unit MRN2  $nfet     1    0.15  HQ    VSS   HQB ] \
+    [unit MRN1  $nfet     1    0.15  VSS   HQ    LA  ] \
+    [unit MR3   $nfet     0.42 0.15  LA    VSS   SAEB] \
+    [unit MRB   $nfet     0.42 0.15  BL    VSS   RST ] \
+    [unit MR1   $nfet     0.42 0.15  DA    VSS   SAEB] \
+    [unit MISN  $nfet     0.5  0.15  SAEB  VSS   SAE ] \
+    [unit M5A   $nfet     1    0.25  VSS   LA    LB  ] \
+    [unit M5B   $nfet     1    0.25  LA    VSS   LB  ] \
+    [unit MBN   $nfet     1    0.15  Q     VSS   HQB ]]
 
 # ---------------------------------------------------------------------
-# Placement and routing
+# Half cell
 # ---------------------------------------------------------------------
+
+load puf_sa_half
+units internal
 
 set ring_offset [mildlatch::iu [expr {$ring_margin + $ring_width / 2.0}]]
-set between [expr {2 * $ring_margin + 2 * $ring_width + $well_gap + 0.18}]
+set between [expr {2 * $band_margin + 2 * $ring_width + $well_gap + 0.18}]
 
-set routed [mildlatch::route_rows \
-    [list $row_nmos $row_latch_n $row_latch_p $row_input $row_pmos] \
+set routed [mildlatch::route_rows [list $input_row $pmos_row $nmos_row] \
     [dict create x0 0 y0 0 columns 1 center 1 \
+         mirror {BL BLB DA DB LA LB HQ HQB} \
+         reach {BL BLB DA DB LA LB HQ HQB TAIL SAEB SAE RST} \
          rail_nets {VDD VSS} rail_offset $ring_offset \
-         rail_rows {VSS {0 1} VDD {2 3 4}} \
-         keep {BL BLB RST SAE Q} gaps [dict create 2 $between]]]
+         rail_rows {VDD {0 1} VSS {2}} ties {VDD 0} \
+         keep {Q} gaps [dict create 0 $centre_gap 2 $between]]]
 
+set axis2 [dict get $routed axis2]
 lassign [dict get $routed extent] x1 y1 x2 y2
 set bounds [dict get $routed bounds]
-set nmos_top [lindex $bounds 1 1]
-set pmos_bottom [lindex $bounds 2 0]
+set pmos_top    [lindex $bounds 1 1]
+set nmos_bottom [lindex $bounds 2 0]
+set nmos_top    [lindex $bounds 2 1]
+set sites [dict get $routed sites]
+
+# ---------------------------------------------------------------------
+# Both halves
+# ---------------------------------------------------------------------
+
+load puf_sa
+units internal
+mildlatch::place puf_sa_half half_a 0 0
+mildlatch::place puf_sa_half half_b $axis2 0 180
 
 # ---------------------------------------------------------------------
 # Guard rings
@@ -112,23 +114,48 @@ proc snap_um {units} {
     expr {round([mildlatch::um $units] / 0.005) * 0.005}
 }
 
-set left  [snap_um [expr {$x1 - [mildlatch::iu $ring_margin]}]]
-set right [snap_um [expr {$x2 + [mildlatch::iu $ring_margin]}]]
+set margin [mildlatch::iu $ring_margin]
+set band   [mildlatch::iu $band_margin]
+set left   [snap_um [expr {$x1 - $margin}]]
+set right  [snap_um [expr {$x2 + $margin}]]
 
-set nmos_ring [mildlatch::guardring puf_sa_ring_nmos [dict create type p width $ring_width \
-    box [list $left [snap_um [expr {$y1 - [mildlatch::iu $ring_margin]}]] \
-              $right [snap_um [expr {$nmos_top + [mildlatch::iu $ring_margin]}]]]] VSS]
+# The n-well ring encloses the PMOS rows of both halves; the turned copy
+# of the p ring encloses the NMOS row of the turned half.
 set pmos_ring [mildlatch::guardring puf_sa_ring_pmos [dict create type n width $ring_width \
-    box [list $left [snap_um [expr {$pmos_bottom - [mildlatch::iu $ring_margin]}]] \
-              $right [snap_um [expr {$y2 + [mildlatch::iu $ring_margin]}]]]] VDD]
-mildlatch::place $nmos_ring ring_nmos 0 0
+    box [list $left [snap_um [expr {-$pmos_top - $band}]] \
+              $right [snap_um [expr {$pmos_top + $band}]]]] VDD]
+set nmos_ring [mildlatch::guardring puf_sa_ring_nmos [dict create type p width $ring_width \
+    box [list $left [snap_um [expr {$nmos_bottom - $band}]] \
+              $right [snap_um [expr {$nmos_top + $band}]]]] VSS]
 mildlatch::place $pmos_ring ring_pmos 0 0
+mildlatch::place $nmos_ring ring_nmos_a 0 0
+mildlatch::place $nmos_ring ring_nmos_b $axis2 0 180
+
+# ---------------------------------------------------------------------
+# Substrate strap
+# ---------------------------------------------------------------------
+
+# Both p rings tap the substrate, but only metal joins them for LVS: a
+# metal4 strap on the axis runs over the whole block from the outer edge
+# of one ring to the outer edge of the other.
+set ring_outer [expr {[mildlatch::iu [snap_um [expr {$nmos_top + $band}]]] \
+                        + [mildlatch::iu [expr {$ring_width / 2.0}]]}]
+if {$axis2 % 2 != 0} {
+    error "puf_sa: the centre line falls between grid points"
+}
+set axis [expr {$axis2 / 2}]
+foreach y [list $ring_outer [expr {-$ring_outer}]] {
+    mildlatch::via1 $axis $y
+    mildlatch::via2 $axis $y
+    mildlatch::via3 $axis $y
+}
+set strap [mildlatch::iu $strap_half]
+mildlatch::rect metal4 [expr {$axis - $strap}] [expr {-$ring_outer - $strap}] \
+    [expr {$axis + $strap}] [expr {$ring_outer + $strap}]
 
 # ---------------------------------------------------------------------
 # Ports and probe labels
 # ---------------------------------------------------------------------
-
-set sites [dict get $routed sites]
 
 proc best_site {sites net} {
     foreach layer {metal3 metal2} {

@@ -12,26 +12,26 @@ T {MRB MRBB
 MISP MISN
 MT[3:0]
 M1[3:0] M2[3:0]
-MDUM[1:0]
-MDUMP[1:0] MDUMN[1:0]
+MDUM[3:0]
 M3[1:0] M4[1:0]
 M5[1:0] M6[1:0]
 MR1 to MR4
 MSETP1/2 MSETN1/2
 MRESETP1/2 MRESETN1/2
-MOUTP MOUTN} 1300 -840 0 0 0.3 0.3 {layer=4}
+MOUTP MOUTN
+MDOUTP MDOUTN} 1300 -840 0 0 0.3 0.3 {layer=4}
 T {bit-line reset
 enable inverter
 tail switch
 input pair
 input pair dummies
-latch pair dummies
 cross-coupled PMOS
 cross-coupled NMOS
 internal node reset
 hold latch set gate
 hold latch reset gate
-output buffer} 1600 -840 0 0 0.3 0.3 {layer=4}
+output buffer
+load twin of the output buffer} 1600 -840 0 0 0.3 0.3 {layer=4}
 N -160 -750 -160 -730 {lab=BL}
 N -220 -700 -200 -700 {lab=RST}
 N -160 -670 -160 -650 {lab=VSS}
@@ -177,16 +177,20 @@ N 1300 120 1320 120 {lab=HQB}
 N 1300 -40 1300 40 {lab=HQB}
 N 1300 40 1300 120 {lab=HQB}
 N 1260 40 1300 40 {lab=HQB}
-N 1120 -530 1120 -510 {lab=VDD}
-N 1060 -480 1080 -480 {lab=VDD}
-N 1120 -450 1120 -430 {lab=VDD}
-N 1120 -480 1130 -480 {lab=VDD}
-N 1130 -510 1130 -480 {lab=VDD}
-N 1120 -370 1120 -350 {lab=VSS}
-N 1060 -320 1080 -320 {lab=VSS}
-N 1120 -290 1120 -270 {lab=VSS}
-N 1120 -320 1130 -320 {lab=VSS}
-N 1130 -350 1130 -320 {lab=VSS}
+N 1760 -90 1760 -70 {lab=VDD}
+N 1760 -40 1770 -40 {lab=VDD}
+N 1770 -70 1770 -40 {lab=VDD}
+N 1760 150 1760 170 {lab=VSS}
+N 1760 120 1770 120 {lab=VSS}
+N 1770 90 1770 120 {lab=VSS}
+N 1760 -10 1760 40 {lab=QB}
+N 1760 40 1760 90 {lab=QB}
+N 1760 40 1840 40 {lab=QB}
+N 1700 -40 1720 -40 {lab=HQ}
+N 1700 120 1720 120 {lab=HQ}
+N 1700 -40 1700 40 {lab=HQ}
+N 1700 40 1700 120 {lab=HQ}
+N 1660 40 1700 40 {lab=HQ}
 C {ipin.sym} -400 -800 0 0 {name=p1 lab=BL}
 C {ipin.sym} -400 -760 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -400 -720 0 0 {name=p3 lab=RST}
@@ -231,8 +235,8 @@ C {lab_pin.sym} -20 -700 0 0 {name=l6 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 40 -650 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 50 -730 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -760 0 0 {name=MISP
-W=0.84
-L=0.35
+W=2
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -245,8 +249,8 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=MISN
-W=0.42
-L=0.5
+W=1
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -265,8 +269,8 @@ C {lab_pin.sym} 330 -630 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 -680 0 1 {name=l13 sig_type=std_logic lab=SAEB}
 C {lab_pin.sym} 220 -680 0 0 {name=l14 sig_type=std_logic lab=SAE}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 740 -800 0 0 {name=MT[3:0]
-W=2
-L=0.5
+W=3
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -283,8 +287,8 @@ C {lab_pin.sym} 700 -800 0 0 {name=l16 sig_type=std_logic lab=SAEB}
 C {lab_pin.sym} 770 -830 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 860 -730 0 0 {name=l18 sig_type=std_logic lab=TAIL}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -640 0 0 {name=M1[3:0]
-W=2
-L=0.6
+W=3
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -298,7 +302,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -480 0 0 {name=M3[1:0]
 W=1
-L=0.5
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -312,7 +316,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 600 -320 0 0 {name=M5[1:0]
 W=1
-L=0.5
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -334,8 +338,8 @@ C {lab_pin.sym} 560 -320 0 0 {name=l25 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 630 -350 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 -270 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -640 0 0 {name=M2[3:0]
-W=2
-L=0.6
+W=3
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -349,7 +353,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -480 0 0 {name=M4[1:0]
 W=1
-L=0.5
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -363,7 +367,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 900 -320 0 0 {name=M6[1:0]
 W=1
-L=0.5
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -384,9 +388,9 @@ C {lab_pin.sym} 920 -400 0 1 {name=l33 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 860 -320 0 0 {name=l34 sig_type=std_logic lab=LA}
 C {lab_pin.sym} 930 -350 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -270 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -640 0 0 {name=MDUM[1:0]
-W=2
-L=0.6
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -640 0 0 {name=MDUM[3:0]
+W=3
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -398,9 +402,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 -690 0 0 {name=l37 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1060 -640 0 0 {name=l38 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 -590 0 0 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 -690 0 0 {name=l37 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1060 -640 0 0 {name=l38 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1120 -590 0 0 {name=l39 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1130 -670 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -480 0 0 {name=MR1
 W=0.42
@@ -475,8 +479,8 @@ C {lab_pin.sym} 1860 -480 0 0 {name=l54 sig_type=std_logic lab=SAEB}
 C {lab_pin.sym} 1920 -430 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1930 -510 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -120 0 0 {name=MSETP1
-W=1.68
-L=0.35
+W=2.5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -489,8 +493,8 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 40 0 0 {name=MSETP2
-W=1.68
-L=0.35
+W=2.5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -503,8 +507,8 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MSETN1
-W=0.42
-L=0.5
+W=1
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -517,8 +521,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MSETN2
-W=0.42
-L=0.5
+W=1
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -544,8 +548,8 @@ C {lab_pin.sym} 360 200 0 0 {name=l67 sig_type=std_logic lab=HQ}
 C {lab_pin.sym} 420 250 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 430 170 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 760 -120 0 0 {name=MRESETP1
-W=1.68
-L=0.35
+W=2.5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -558,8 +562,8 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 760 40 0 0 {name=MRESETP2
-W=1.68
-L=0.35
+W=2.5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -572,8 +576,8 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 760 200 0 0 {name=MRESETN1
-W=0.42
-L=0.5
+W=1
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -586,8 +590,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 960 200 0 0 {name=MRESETN2
-W=0.42
-L=0.5
+W=1
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -613,8 +617,8 @@ C {lab_pin.sym} 920 200 0 0 {name=l80 sig_type=std_logic lab=HQB}
 C {lab_pin.sym} 980 250 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 990 170 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1340 -40 0 0 {name=MOUTP
-W=0.84
-L=0.35
+W=2
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -627,8 +631,8 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1340 120 0 0 {name=MOUTN
-W=0.42
-L=0.5
+W=1
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -646,9 +650,9 @@ C {lab_pin.sym} 1360 170 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1370 90 0 1 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1440 40 0 1 {name=l87 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1260 40 0 0 {name=l88 sig_type=std_logic lab=HQB}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -480 0 0 {name=MDUMP[1:0]
-W=1
-L=0.5
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1740 -40 0 0 {name=MDOUTP
+W=2
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -657,16 +661,12 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 -530 0 0 {name=l89 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1060 -480 0 0 {name=l90 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 -430 0 0 {name=l91 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1130 -510 0 1 {name=l92 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -320 0 0 {name=MDUMN[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 1740 120 0 0 {name=MDOUTN
 W=1
-L=0.5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -678,7 +678,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1120 -370 0 0 {name=l93 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 -320 0 0 {name=l94 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 -270 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1130 -350 0 1 {name=l96 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 -90 0 0 {name=l97 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1770 -70 0 1 {name=l98 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1760 170 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1770 90 0 1 {name=l100 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1840 40 0 1 {name=l101 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1660 40 0 0 {name=l102 sig_type=std_logic lab=HQ}
