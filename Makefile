@@ -17,7 +17,7 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
 export PDK_ROOT PDK
 
-.PHONY: all layout netlist signoff clean
+.PHONY: all layout netlist signoff balance clean
 
 all: signoff
 
@@ -53,6 +53,18 @@ build/netlist/%.spice: xschem/primitives/%.sch $(wildcard xschem/primitives/diff
 
 signoff: layout netlist
 	signoff run signoff/puf_sa.toml
+
+# ---------------------------------------------------------------------
+# Pair balance
+# ---------------------------------------------------------------------
+
+# The hold-latch nets, the NOR2 stack nodes and the buffer output are
+# drawn as point images too, so their couplings compare as images.
+MIRROR    := hq hqb nr ns q qb
+
+balance: layout netlist
+	signoff extract signoff/puf_sa.toml puf_sa
+	$(TCLSH) check/pair_balance.tcl -mirror '$(MIRROR)' build/extracted/puf_sa.spice
 
 clean:
 	rm -rf build
