@@ -23,9 +23,9 @@ time. The library places these units, connects them with metal tracks and vias,
 and encloses them with tap rings. It draws no kit macro.
 
 Two primitives are built, diffpair (Section 3) and guardring (Section 4). The
-row placer and track router that diffpair uses inside its cell is also used by
-the layout of puf_sa for the whole block (Section 5). The primitives follow the
-plan in mild-latch architecture, Section 2.
+row placer and track router that diffpair uses inside its cell also draws the
+half cell from which the layout of puf_sa builds the whole block (Section 5).
+The primitives follow the plan in mild-latch architecture, Section 2.
 
 1.2 Files
 =========
@@ -54,12 +54,14 @@ logs.
      - Conversion between um and internal units, painting of rectangles and
        the transistor unit drawn by the kit's generator.
    * - lib/mildlatch/rows.tcl
-     - Vias, port records, the row placer and track router, placement of
-       subcells, top-cell ports and GDS output.
+     - Vias from via1 to via3, port records, the row placer and track router
+       with its mirror maps, placement of subcells, top-cell ports and GDS
+       output.
    * - lib/mildlatch/guardring.tcl
      - The guardring primitive.
    * - lib/mildlatch/diffpair.tcl
-     - The diffpair primitive and the bounding box of a drawn cell.
+     - The diffpair primitive, the unit rows of a pair for the router and the
+       bounding box of a drawn cell.
 
 Procedures whose names start with a capital letter (Fail, Merge, CheckMeasure
 and the like) are internal to the library. All other procedures in the
@@ -330,6 +332,17 @@ each row are symmetric about its centre. The units are named U<row>_<position>,
 with rows counted from 0 at the bottom and positions from 0 at the left,
 dummies included.
 
+diffpair takes its units from mildlatch::diffpair_rows PARAMETERS ?NETS?
+?PREFIX?, which a cell script may also call to place a pair among other units
+in rows of its own. The procedure checks PARAMETERS as diffpair does, draws
+nothing and returns the unit items of the pair for the router (Section 5.2),
+one list per row, bottom row first. NETS is a dict from the terminals DA, GA,
+SA, DB, GB, SB and DUMMY to the nets of the calling cell. A terminal that NETS
+does not name keeps its own name, and a key that is not one of these seven
+terminals is ignored. PREFIX takes the place of U at the start of each unit
+name. Every item also carries the key letter, which holds A, B or D. puf_sa
+places its input pair in this way (Section 5.1.2).
+
 A PMOS pair paints one n-well rectangle over the bounding boxes of all its
 units, so the two rows of a two-row PMOS pair share one well with no gap
 between them. The n-well of a PMOS pair and the substrate under an NMOS pair
@@ -383,7 +396,8 @@ The parameters of diffpair are given in the table below. Lengths are in um.
      - sky130A
      - sky130A
 
-The defaults give the input pair of puf_sa, 8 um over 0.6 um on each side.
+The defaults give a pair of 8 um over 0.6 um on each side, which is the pair
+of the test instance prim_diffpair (Section 6.1).
 
 3.3 Ports
 =========
@@ -498,18 +512,20 @@ outer edge of the left strip to the outer edge of the right strip, and from
 dummy therefore needs no gate track, and its strips reach the DUMMY
 source-drain track like the strips of any other unit.
 
-The parent ties DUMMY to the body so that every dummy is held off. In the test
+The parent ties DUMMY to a net that holds every dummy off. In the test
 instances prim_diffpair and prim_diffpair_rows2 the DUMMY track is carried on
-metal2 to both sides of the n-well ring (Section 6.1). In puf_sa the DUMMY
-ports of the two PMOS pairs are on VDD and that of the NMOS pair on VSS, and
-the router carries them to the rings as rails (Section 5.6).
+metal2 to both sides of the n-well ring (Section 6.1), so the dummies sit at
+the body. In puf_sa the input pair comes from diffpair_rows with DUMMY on TAIL,
+the common source of the pair, so each dummy has its gate at its source and
+VDD reaches the input row only at its ends (Section 5.6.1).
 
 3.6 Errors
 ==========
 
 The errors that diffpair raises, beyond those of Section 2.6, are given in the
-table below. The first five carry the error code {MILDLATCH PARAM}. The last
-is raised while drawing and carries no error code.
+table below. The first five carry the error code {MILDLATCH PARAM}, and
+diffpair_rows raises them with the same text. The last two are raised while
+drawing and carry no error code.
 
 .. list-table:: diffpair errors
    :header-rows: 1
@@ -529,6 +545,8 @@ is raised while drawing and carries no error code.
      - dummies is outside 0 to 4 or not an integer
    * - diffpair: cell NAME exists already
      - a cell of that name is loaded in the session
+   * - diffpair: no track for port PORT in NAME
+     - the router drew no track for one of the ports
 
 -------------------------------------------------------------------------------
 4 guardring
@@ -674,40 +692,267 @@ raised while drawing and carries no error code.
 mildlatch::route_rows ROWS OPTIONS places rows of transistor units and
 subcells in the edit cell and routes their nets. diffpair draws its own rows
 with it and joins nets across rows with metal1 jumpers. layout/puf_sa.tcl
-draws the whole block with one call, with metal3 columns between rows and rails
-out to the two guard rings.
+draws the half cell puf_sa_half with one call, with metal3 columns between the
+rows, columns that run down to the centre line of the block, and rails out to
+the guard rings. It then places the half cell twice to build the block
+(Section 5.1.1).
 
-The puf_sa call holds five rows, given bottom first in the table below.
+route_rows does its work in the named steps given in the table below, in the
+order in which it calls them. The steps that draw come after every step that
+decides a position, so an error raised by any step before RouteDrawUnits stops
+the routing before anything is painted in the edit cell.
 
-.. list-table:: Rows of puf_sa
+.. list-table:: Steps of route_rows
    :header-rows: 1
-   :widths: 8 30 62
+   :widths: 22 78
+
+   * - Step
+     - Work
+   * - RoutePlace
+     - Places each row along x from x0 (Section 5.3). With center 1 it places
+       each row again, centred on the widest, and returns twice the x of the
+       centre line.
+   * - RouteTerminals
+     - Collects the terminals and macro ports of each row, and records every
+       point of each net by its row, its kind (source-drain, gate or macro)
+       and its x.
+   * - RouteNets
+     - Refuses a rail net outside its rail rows and a net with a lone
+       terminal, and lists the nets that need a column or a jumper.
+   * - RouteColumns
+     - With columns 1, orders the listed nets and gives each its column x
+       (Section 5.5). It calls ColumnWish for the wished x and the window of a
+       net, and ColumnSearch for the nearest free x.
+   * - RouteJumpers
+     - With columns 0, gives each listed net a metal1 jumper right of the rows.
+   * - RouteChannels
+     - Collects the track intervals of each region and packs them into slots
+       (Section 5.4).
+   * - RouteHeights
+     - Stacks the rows from y0 and sets the y of the first source-drain track
+       and the first gate track of each row.
+   * - RouteDrawUnits
+     - Places the units and macros, with the tie cap of each tied unit
+       (Section 3.5).
+   * - RouteDrawTracks
+     - Draws the metal2 tracks, the rail via1s and the rail extensions of
+       macro ports. It calls DrawStubs for the stubs and via1s from the
+       terminals to each track.
+   * - RouteDrawColumns
+     - Draws the metal3 columns with a via2 on each track of their net, or the
+       metal1 jumpers with a via1 on each track.
+   * - RouteTies
+     - Draws the metal1 bars of tied rail nets (Section 5.6.1).
+
+Between RouteNets and RouteColumns, route_rows takes the extent of the rows
+and sets the x of the rails (Section 5.6). After RoutePlace it refuses the
+mirror option when the rows are not centred, and it returns an empty axis2
+when the mirror option is absent. RouteTies runs last, so its checks come
+after the drawing (Section 5.8).
+
+5.1.1 Point image of puf_sa
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+puf_sa is drawn as one half cell, puf_sa_half, and the same cell turned by
+180 degrees about the centre of the latch. The instance half_a has its origin
+at the origin of the block. The instance half_b has its origin at (axis2, 0)
+and is turned by 180 degrees, so a point (x, y) of the half cell lands at
+(axis2 - x, -y). The centre of the latch is the point where the centre line of
+the rows meets y0, at x = 5.16 um in puf_sa. mildlatch::place CELL INSTANCE X
+Y ?ORIENTATION? places a subcell with its origin at (X, Y), turned by
+ORIENTATION degrees about that origin. ORIENTATION is 0, 90, 180 or 270 and
+defaults to 0.
+
+A block drawn as two halves mirrored about a line cannot hold the cross-coupled
+latch. LA must reach the gates on the LB side and LB the gates on the LA side,
+so each of the two nets crosses the axis. The line mirror places the crossing
+of LB at the very point where LA crosses, and the two nets would meet there.
+The point image avoids this. half_a carries side A of the latch and of the hold
+latch and half_b carries side B, so in half_b each net of a pair plays the part
+of its partner, and the half-cell net LA is the block net LB there. Each pair
+net of the block is then the exact point image of its partner, and the cross
+coupling is made where the columns of the two halves meet at y0, with no
+crossing. In the same way half_b holds the latch devices M4 and M6 in the
+places of M3 and M5.
+
+Apart from the supplies, the two halves are joined only by metal3 columns
+that run down to y0, where each meets a column of the turned half. A column
+that the half cell draws at x meets the turned copy of the column that the half
+cell draws at axis2 - x. This puts three demands on the router, which
+route_rows meets when it is given the options center, mirror and reach
+(Section 5.5.2).
+
+* The rows are centred, so that both halves share one centre line and cover
+  the same range of x.
+* The two nets of a pair have columns that are mirror images about the centre
+  line. The column of LA at x must meet the turned column of LB, which the half
+  cell draws at axis2 - x. Both nets of a pair run down to y0, or neither
+  does.
+* A net that runs down to y0 and belongs to no pair is the same net in both
+  halves. Its column lies on the centre line, where it meets its own turned
+  copy, or the net has two columns that are mirror images of each other, each
+  meeting the turned copy of the other.
+
+puf_sa names the pairs BL and BLB, DA and DB, LA and LB, and HQ and HQB, and
+lets these eight nets and TAIL, SAEB, SAE and RST run down to y0. TAIL takes
+the centre line. SAEB, SAE and RST each take a mirrored pair of columns. Nets
+that stay above y0, such as NR and Q, are separate nets in each half. The
+turned copy of the output buffer is driven by HQ of the block and balances the
+load of the hold latch, and its output Q is left open.
+
+5.1.2 Rows, rings and ports of puf_sa
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settings at the top of layout/puf_sa.tcl are given in the table below.
+
+.. list-table:: Settings of puf_sa
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Setting
+     - Value (um)
+     - Sets
+   * - ring_margin
+     - 0.12
+     - space between the left and right ends of the rows and the inside of
+       every ring
+   * - band_margin
+     - 0.15
+     - space between the bounds of the rows and the inside of a ring, below
+       and above
+   * - ring_width
+     - 0.43
+     - width of every ring
+   * - well_gap
+     - 0
+     - space added between the n-well of the n ring and the p ring, beyond
+       the row gap
+   * - centre_gap
+     - 0.15
+     - space between y0 and the input row
+   * - strap_half
+     - 0.20
+     - half the width of the metal4 strap
+
+The half cell holds three rows, given from the centre line outward in the
+table below. Every unit of a row is named in the script, and the input pair
+takes the names MI0_0 to MI0_5 from diffpair_rows.
+
+.. list-table:: Rows of the puf_sa half cell
+   :header-rows: 1
+   :widths: 8 20 72
 
    * - Row
      - Items
      - Contents
    * - 0
-     - 12 units, nfet_01v8
-     - bitline resets, internal resets, SAE inverter pull-down, hold latch
-       and buffer pull-downs
+     - 8 units, pfet_01v8_hvt and pfet_01v8
+     - Input row. The tail switch units MTA and MTB, pfet_01v8_hvt of 3 um
+       over 0.35 um with gate SAEB, stand at the two ends. Between them lies
+       the input pair from diffpair_rows, pfet_01v8 of 3 um over 0.35 um with
+       two fingers and one dummy at each end, in the order D A B B A D. Its
+       gates are BL and BLB, its drains DA and DB, and its sources and dummies
+       are on TAIL.
    * - 1
-     - macro puf_sa_latch_n
-     - NMOS latch pair, diffpair of nfet_01v8 with dummies on VSS
+     - 8 units, pfet_01v8_lvt and pfet_01v8_hvt
+     - PMOS row. The latch PMOS M3 is drawn as two parallel units M3A and
+       M3B, pfet_01v8_lvt of 1 um over 0.35 um from DA to LA with gate LB.
+       Each PMOS of the NOR2 is drawn as two parallel units of 1.25 um over
+       0.15 um, MRP1A and MRP1B with gate LA and MRP2A and MRP2B with gate
+       HQB, which keeps the row low. The SAE inverter pull-up MISP and the
+       output buffer pull-up MBP end the row.
    * - 2
-     - macro puf_sa_latch_p
-     - PMOS latch pair, diffpair of pfet_01v8_lvt with dummies on VDD
-   * - 3
-     - macro puf_sa_input_pair
-     - input pair, diffpair of pfet_01v8 with dummies on VDD
-   * - 4
-     - 10 units, pfet_01v8_hvt
-     - tail switch in four units, SAE inverter pull-up, hold latch and buffer
-       pull-ups
+     - 9 units, nfet_01v8
+     - NMOS row. From left to right it holds the NOR2 pull-downs MRN2 and
+       MRN1, the resets MR3 of LA, MRB of BL and MR1 of DA, and the SAE
+       inverter pull-down MISN. The latch NMOS M5 follows as two parallel
+       units M5A and M5B of 1 um over 0.25 um from LA to VSS with gate LB,
+       and the output buffer pull-down MBN ends the row.
 
-The p ring encloses rows 0 and 1 and the n ring rows 2 to 4. The gap before
-row 2 is 1.74 um, the sum of two ring margins of 0.20 um, two ring widths of
-0.43 um, a well gap of 0.30 um and the n-well overhang of the n ring
-(Section 4.3).
+In the block, the input row of half_b lies below the centre line and reads
+D B A A B D in the names of the block. The input pair therefore stands as ABBA
+over BAAB, each side with four units of 3 um over 0.35 um about one centroid
+at the centre of the latch. The latch PMOS M3 needs no dummies, since the
+turned half gives M4 the same neighbours.
+
+The gaps option adds the centre gap of 0.15 um before row 0, so the bounds of
+the input rows of the two halves keep 0.30 um apart across the centre line. It
+adds 1.34 um before row 2 to make room for the rings between the PMOS and the
+NMOS rows. This gap is the sum of two band margins of 0.15 um, two ring widths
+of 0.43 um, the well gap of 0 and the n-well overhang of 0.18 um of the n ring
+(Section 4.3). It comes on top of the row gap of 0.30 um, which is therefore
+the space between the n-well of the n ring and the tap of the p ring.
+
+The rows of the half cell extend from x = 0 to 10.32 um, with the centre line
+at 5.16 um, and the rings are given in the table below with their boxes in the
+coordinates of the block. Each box lies the ring margin outside the ends of the
+rows and the band margin outside the bounds of the rows it encloses, and is
+rounded to the 0.005 um grid. The box of the n ring is symmetric about the
+centre of the latch, so one ring serves both halves.
+
+.. list-table:: Rings of puf_sa
+   :header-rows: 1
+   :widths: 26 10 34 30
+
+   * - Instance of cell
+     - Type and port
+     - Box (um)
+     - Encloses
+   * - ring_pmos of puf_sa_ring_pmos
+     - n, VDD
+     - {-0.12 -9.70 10.44 9.70}
+     - rows 0 and 1 of both halves
+   * - ring_nmos_a of puf_sa_ring_nmos
+     - p, VSS
+     - {-0.12 11.04 10.44 15.78}
+     - row 2 of half_a
+   * - ring_nmos_b of puf_sa_ring_nmos, placed and turned like half_b
+     - p, VSS
+     - {-0.12 -15.78 10.44 -11.04}
+     - row 2 of half_b
+
+Both p rings tap the substrate, but the substrate does not join them for LVS.
+A metal4 strap 0.40 um wide therefore runs along the centre line over the
+whole block, from y = -16.195 um to 16.195 um. At each end a via1, a via2 and
+a via3 stand on the centre line of the far side of a p ring, at y = 15.995 um
+and -15.995 um, and join the strap to the ring's metal1. The script stops with
+"puf_sa: the centre line falls between grid points" when axis2 is odd.
+
+The ports of puf_sa are given in the table below. BL, BLB, RST, SAE and Q are
+labelled on their first metal3 column in half_a, which is the left column of a
+net with a mirrored pair. A net without a column would take its first metal2
+track, and a net with neither stops the script with "puf_sa: no metal site for
+net NET". DA, DB, LA and LB are labelled in the same way without being ports.
+
+.. list-table:: Ports of puf_sa
+   :header-rows: 1
+   :widths: 12 10 78
+
+   * - Port
+     - Index
+     - Site
+   * - BL
+     - 1
+     - metal3 column of BL
+   * - BLB
+     - 2
+     - metal3 column of BLB
+   * - RST
+     - 3
+     - left metal3 column of RST
+   * - SAE
+     - 4
+     - left metal3 column of SAE
+   * - Q
+     - 5
+     - metal3 column of Q on the centre line
+   * - VDD
+     - 6
+     - metal1 of the bottom side of ring_pmos
+   * - VSS
+     - 7
+     - metal1 of the bottom side of ring_nmos_a, the side towards the centre
+       line
 
 5.2 Row items
 =============
@@ -740,8 +985,10 @@ failure. The check requires all seven keys of the table, looks the device up
 in Section 2.3 by its full or short name, and holds w and l to the device
 minimum, to 100 um and to the grid. Its messages are those of Section 2.6
 after "unit NAME:", and they carry the error code {MILDLATCH PARAM}. The
-message for a missing key starts with "unit:" alone. The units that diffpair
-builds pass the same check. Section 5.8 gives the messages.
+message for a missing key starts with "unit:" alone. A unit item may carry
+further keys, which the router keeps in the placed rows that it returns. The
+items of diffpair_rows carry the key letter in this way and pass the same
+check. Section 5.8 gives the messages.
 
 5.3 Placement along a row
 =========================
@@ -752,9 +999,14 @@ previous item and its diffusion keeps the diffusion gap from the previous
 unit's diffusion. When the well or the threshold implant of a unit differs from
 that of the previous unit, its bounds also keep the implant gap. A macro keeps
 the macro gap from the bounds of the previous item. The lowest diffusion edge
-of every unit lies on the row base. With the center option each row is placed
-again, shifted to the middle of the widest row. The gaps are given in
-Section 5.7.
+of every unit lies on the row base. The gaps are given in Section 5.7.
+
+With the center option each row is placed again, shifted right by half the
+difference between its width and that of the widest row, rounded down to a
+multiple of 5 internal units (25 nm). The centre line of the rows lies at x0
+plus half the width of the widest row. Twice its x, which is 2 x0 plus that
+width and always an integer, is the axis2 of the results. A row can sit less
+than 25 nm left of the centre line because of the rounding.
 
 5.4 Regions and tracks
 ======================
@@ -769,15 +1021,15 @@ track one track pitch higher, and every gate pad is joined to its track by a
 metal1 stub.
 
 In each region, every net that needs a track gets one interval, from its
-leftmost to its rightmost terminal, including the x of its column or jumper,
-and extended at both ends by half the length of the metal2 pad of a via2. A net
-with a single terminal in a region gets no track there unless it joins another
-region or is named in the keep option. A net with one terminal in the whole
-set of rows, which would stay open, stops the routing with an error unless it
-is a rail or named in keep. The intervals are then packed into slots
-by the left edge rule. They are taken in order of their left end, and each goes
-into the lowest slot where it keeps the slot spacing from every interval
-already there. Each slot is one metal2 track.
+leftmost to its rightmost terminal, including the x of each of its columns or
+of its jumper, and extended at both ends by half the length of the metal2 pad
+of a via2. A net with a single terminal in a region gets no track there unless
+it has a column or a jumper or is named in the keep option. A net with one
+terminal in the whole set of rows, which would stay open, stops the routing
+with an error unless it is a rail or is named in keep or reach. The intervals
+are then packed into slots by the left edge rule. They are taken in order of
+their left end, and each goes into the lowest slot where it keeps the slot
+spacing from every interval already there. Each slot is one metal2 track.
 
 A macro keeps its own tracks. Its port sites are the tracks of their nets in
 that row, and no track is added for them.
@@ -785,28 +1037,102 @@ that row, and no track is added for them.
 Rows are stacked from y0 upwards. Each row extends from its lowest source-drain
 track to its highest gate track or the top of its units, whichever is higher,
 and the row gap separates one row from the next. The gaps option adds space
-before a given row.
+before a given row, and before row 0 it adds space above y0.
 
 5.5 Joining regions
 ===================
 
-A net with terminals in more than one region is joined across them. With the
-columns option set, as in puf_sa, each such net gets a vertical metal3 column
-from its lowest to its highest track, with a via2 on each track. The column is
-tried first midway between the net's outermost terminals and then at steps of
-0.05 um alternately to the right and to the left, up to 400 steps each way,
-each position rounded down to a multiple of 25 nm. It must lie inside the rows,
-keep the column pitch from every other column and from the blocked_columns
-option, and lie inside every macro track of the net so that its via2 lands on
-that track. Nets whose macro tracks leave the narrowest window are placed
-first. The column is added to the net's sites, and puf_sa labels its ports on
-the column where there is one.
+A net with terminals in more than one region is joined across them, and a net
+named in the reach option is carried down to y0 even when all its terminals lie
+in one region. With the columns option set, as in puf_sa, each such net gets
+one vertical metal3 column, or a mirrored pair of columns in the case of
+Section 5.5.2, with a via2 on each of its tracks. A column runs from half a
+column width below the lowest track of its net to half a column width above the
+highest. The column of a net named in reach starts at y0 instead. Every column
+is added to the net's sites, and puf_sa labels its ports on a column where the
+net has one.
 
 Without the columns option, as inside diffpair, each such net gets a vertical
 metal1 jumper right of the rows, with a via1 on each of its tracks. The left
 edge of the first jumper keeps the diffusion gap from the rightmost diffusion,
 and each further jumper lies one track pitch further right. A one-row pair has
-no net in two regions and draws no jumper.
+no net in two regions and draws no jumper. Jumpers do not use the mirror
+pairs, and a net named in reach gets a jumper like any other joined net, which
+does not run down to y0.
+
+5.5.1 Column search
+~~~~~~~~~~~~~~~~~~~
+
+ColumnWish gives each net that needs a column a wished x, midway between its
+leftmost and its rightmost point, and a window within which its via2 lands on
+every macro track of the net. The window runs from the highest left end to the
+lowest right end of those tracks, each moved inwards by half the length of the
+metal2 pad of a via2. A net without macro tracks has no window.
+
+ColumnSearch tries candidate positions in order of their distance from the
+wish, and takes the lower x first when two are equally far. The candidates are
+the wish itself, points at steps of 10 internal units (0.05 um) to both sides
+of it, up to 399 steps each way and each rounded down to a multiple of 5
+internal units, and the points one column pitch left and right of every column
+already taken or blocked. The last kind packs columns at the pitch where the
+steps alone would leave them further apart. The first candidate that meets all
+of the following rules is taken.
+
+* It lies inside the window of the net, when the net has one.
+* It lies at least half a column width inside the left and right ends of the
+  rows.
+* It keeps the column pitch from every taken column whose channels lie within
+  one channel of its own, and from every x of the blocked_columns option.
+
+Each row has two channels, numbered 2r for the source-drain channel of row r
+and 2r + 1 for its gate channel, so the numbers rise with y. A column passes
+the channels from the lowest to the highest one where its net has a point, and
+a macro port counts for both channels of its row. The column of a net named in
+reach starts at channel -1, the space between y0 and row 0. Two columns may
+therefore come closer than the pitch, or share one x, when their channels
+leave at least one whole channel between them. An x of blocked_columns counts
+as a column through every channel. In puf_sa the column of Q shares the centre
+line with the column of TAIL, which ends in channel 0 while that of Q starts
+in channel 2.
+
+RouteColumns hands out the columns in the order of the windows of the nets,
+the narrowest first and nets without a window last. With mirror pairs, the
+nets that reach y0 and belong to no pair come before all others, so that one of
+them gets the centre line, then the first net of each pair, then the remaining
+nets. Nets of equal rank and window keep the order in which they first appear
+in the rows, row by row from the bottom. When no candidate meets the rules,
+the routing stops with an error.
+
+5.5.2 Mirrored and reaching columns
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mirror option names pairs of nets whose columns are mirror images about
+the centre line of the rows, as one flat list {A1 B1 A2 B2 ...}. It needs
+center 1, since the centre line is that of centred rows. The list must hold an
+even number of names, and no net may appear twice or be paired with itself.
+mildlatch::mirror_map PAIRS checks the list and returns a dict from each named
+net to its partner. mildlatch::mirror_of MAP NET returns the partner of a net,
+or the net itself when it belongs to no pair.
+
+The first net of each pair searches for its column from its wish or from half a
+column pitch left of the centre line, whichever is further left. It accepts
+only an x at least half a pitch left of the centre line whose image,
+axis2 - x, is free as well, and its partner takes that image. Both columns
+claim the channels of both nets, from the lowest channel of either net to the
+highest. Naming a pair the other way round therefore puts the other net on the
+left. When the first net needs a column, its partner must need one too, and
+both must be named in reach or neither.
+
+The reach option names nets whose columns run down to y0, where the same cell
+turned by 180 degrees about the centre of the latch continues them. A net
+named in reach gets a column even when all its terminals lie in one region and
+even when it has a single terminal. With mirror pairs, a reaching net that
+belongs to no pair takes the centre line itself when axis2 is even and the
+centre line is free in its channels. Otherwise it takes a mirrored pair of
+columns, both belonging to the net. The search for them starts half a column
+pitch left of the centre line and, like that of a pair, needs the image free
+as well. Without mirror pairs, a reaching net searches from its wish like any
+other net, and nothing ties its column to the centre line.
 
 5.6 Rails to the guard rings
 ============================
@@ -815,8 +1141,9 @@ Supply nets are routed as rails and are never joined by columns. A rail net is
 named in the rail_nets option with a rail_offset, or given directly in the
 rails option with a left and a right x. With rail_nets, the rails lie
 rail_offset outside the left and right ends of the rows. puf_sa sets
-rail_offset to the ring margin plus half the ring width, 0.415 um, which puts
-the rails on the centre lines of the vertical sides of both rings.
+rail_offset to the ring margin plus half the ring width, 0.335 um, which puts
+the rails on the centre lines of the vertical sides of all three rings, at
+x = -0.335 um and 10.655 um.
 
 Every track of a rail net runs the full width from one rail to the other and
 ends in a via1 at each rail, on the ring's metal1. A macro port on a rail net
@@ -824,14 +1151,32 @@ gets a metal2 extension along its own track out to both rails, with the same
 via1s. The supply of puf_sa therefore reaches its devices only through the
 rings, whose bottom sides carry the VDD and VSS ports.
 
-Both rings of puf_sa share the same rail x, so a track of a rail net in a row
-of the other ring would put a via1 on that ring and short VDD to VSS. The
-rail_rows option therefore gives, for each rail net, the indexes of the rows
-that its own ring encloses. route_rows stops with an error before it paints
-anything when such a net has a terminal or a macro port in any other row.
-puf_sa sets VSS to rows 0 and 1 and VDD to rows 2, 3 and 4. The router takes
+The n ring and the p rings of puf_sa share the same rail x, so a track of a
+rail net in a row of the other ring would put a via1 on that ring and short
+VDD to VSS. The rail_rows option therefore gives, for each rail net, the
+indexes of the rows that its own ring encloses. route_rows stops with an error
+before it paints anything when such a net has a terminal or a macro port in
+any other row. puf_sa gives VDD rows 0 and 1 and VSS row 2. The router takes
 the rows from the option and does not look at the rings, so the option must be
 changed with the ring boxes when rows move between the rings.
+
+5.6.1 Ties at the row ends
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ties option gives, for a rail net, the indexes of the rows in which every
+source-drain strip of the net is the leftmost or the rightmost strip of its
+row. In those rows the net gets no source-drain track. RouteTies joins each of
+its strips to the nearer rail by a metal1 bar as high as the strip, which runs
+from the rail x to half a stub width beyond the centre of the strip. A strip at
+the left end joins the left rail and a strip at the right end the right rail.
+Gate terminals of a tied net still get their track. The ends of a row are
+found from the strips of its units alone, and macros are not counted. A tied
+net must be a rail net, and a strip of it anywhere else in a tied row stops the
+routing.
+
+puf_sa ties VDD in row 0. The dummies of the input pair are on TAIL, so VDD
+reaches the input row only at the outer strips of MTA and MTB, and the bars
+join them to the n ring without a VDD track across the input pair.
 
 5.7 Options, results and pitches
 ================================
@@ -850,7 +1195,7 @@ internal units.
      - left end of the rows
      - required
    * - y0
-     - bottom of the lowest row
+     - lower edge of the routed rows, and the line where reaching columns end
      - required
    * - columns
      - 1 for metal3 columns, 0 for metal1 jumpers
@@ -870,9 +1215,20 @@ internal units.
    * - rail_rows
      - dict from a net to the indexes of the rows where it may have terminals
      - no check
+   * - ties
+     - dict from a rail net to the indexes of the rows where its strips join
+       the rails by metal1 bars instead of a track
+     - none
    * - center
      - 1 to centre each row on the widest
      - 0
+   * - mirror
+     - list of pairs of nets {A1 B1 A2 B2 ...} whose columns are mirror images
+       about the centre line, with center 1
+     - no pairs, and an empty axis2
+   * - reach
+     - nets whose columns run down to y0
+     - none
    * - gaps
      - dict from a row index to extra space in um before that row
      - none
@@ -898,11 +1254,14 @@ The result of route_rows is a dict with the keys given in the table below.
      - dict from a net to its sites, the metal2 tracks, macro tracks and
        metal3 columns
    * - columns
-     - dict from a net to the x of its column or jumper
+     - dict from a net to the list of x of its columns, or of its one jumper
    * - rails
      - dict from a rail net to its two rail x
    * - extent
-     - {x1 y1 x2 y2} of the routed rows, jumpers included
+     - {x1 y1 x2 y2} of the routed rows, jumpers included, with y1 at y0
+   * - axis2
+     - twice the x of the centre line of the rows, or empty when the mirror
+       option is absent
 
 The pitches, widths and gaps of the router are given in the table below. The
 value is that of the variable in internal units, and the size is the length it
@@ -947,9 +1306,10 @@ local to mildlatch::pack_tracks.
      - 0.33
      - width of a metal3 column and side of its pad
    * - column_pitch
-     - 132
-     - 0.66
-     - least distance between two column centres
+     - 126
+     - 0.63
+     - least distance between the centres of two columns whose channels lie
+       within one channel of each other, and between a column and a blocked x
    * - stub_half
      - 26
      - 0.26
@@ -980,12 +1340,21 @@ The first source-drain track lies half a via1 pad length below the top of the
 shortest strip, and the first gate track 10 units (0.05 um) above the highest
 gate pad.
 
+mildlatch::via1 X Y and mildlatch::via2 X Y paint a via with its pads centred
+on the point, at the sizes of the table. mildlatch::via3 X Y paints a square
+via3 of 0.32 um with a square metal3 pad of 0.50 um and a square metal4 pad of
+0.38 um. These three sizes are fixed inside the procedure and have no
+variable. puf_sa uses via3 only at the two ends of its metal4 strap.
+
 5.8 Errors
 ==========
 
 The errors raised by the router and its helpers are given in the table below.
 The first three come from the check of unit items and carry the error code
-{MILDLATCH PARAM}. The others carry none.
+{MILDLATCH PARAM}. The others carry none. The errors of the steps before
+RouteDrawUnits stop the routing before anything is painted in the edit cell.
+The two errors of tied nets are raised by RouteTies after the rows, tracks and
+columns are drawn, so they leave the edit cell partly drawn.
 
 .. list-table:: Router errors
    :header-rows: 1
@@ -1000,20 +1369,37 @@ The first three come from the check of unit items and carry the error code
    * - unit NAME: w must be at least MIN um for DEVICE, got VALUE
      - w of a unit item is below the device minimum (l alike, and the other
        length messages of Section 2.6)
+   * - mildlatch: mirror pairs need centred rows
+     - the mirror option is given without center 1
    * - mildlatch: rail NET has a terminal in row ROW, outside its rows ROWS
      - a net of the rail_rows option has a terminal or a macro port in a row
        that the option does not give for it
    * - mildlatch: net NET has one terminal and is not kept for a port
-     - a net has a single terminal in all the rows, is no rail and is not
-       named in the keep option
+     - a net has a single terminal in all the rows, is no rail and is named
+       neither in keep nor in reach
+   * - mildlatch: mirror pairs must come in twos, got {PAIRS}
+     - the mirror option holds an odd number of names
+   * - mildlatch: net A or B is named twice in the mirror pairs
+     - a net of a pair is already in another pair, or a net is paired with
+       itself
+   * - mildlatch: mirror pair A B must both have columns and reach alike
+     - the first net A of a pair needs a column and its partner B does not,
+       or one of them is named in reach and the other is not
    * - mildlatch: no free column for net NET
-     - no column position meets the rules of Section 5.5
+     - no column position meets the rules of Section 5.5.1
+   * - mildlatch: tied net NET has no rail
+     - a net of the ties option is not a rail net
+   * - mildlatch: tied net NET has a strip inside row ROW
+     - a source-drain strip of a tied net is neither the leftmost nor the
+       rightmost strip of a row in which the net is tied
    * - mildlatch: a track must be {net x1 x2} with x1 <= x2, got {TRACK}
      - pack_tracks is given a malformed interval
    * - mildlatch: unknown row item kind KIND
      - an item is not a unit, macro or space
    * - mildlatch: cell CELL has no port PORT
      - port_sites is asked for a port that was not recorded
+   * - mildlatch: orientation must be 0, 90, 180 or 270, got VALUE
+     - place is given any other orientation
    * - mildlatch: the kit generator drew no cell for DEVICE w=W l=L
      - the kit's generator returned no cell
    * - mildlatch: unexpected metal1 in CELL
@@ -1109,10 +1495,10 @@ netgen LVS and the extraction on each primitive alone, against the netlist
 that xschem writes from its schematic.
 
 The results are given in the table below. They come from
-signoff run signoff/puf_sa.toml -v, run on this tree at commit b057374 after
-make -B layout netlist had rebuilt every layout and netlist. The area is the
-figure that the lvs check reports, and the wiring is the capacitance that the
-pex check extracts.
+signoff run signoff/puf_sa.toml --only drc,lvs,pex -v, run on this tree at
+commit ae84a99 after make layout netlist had built every layout and netlist
+into an empty build folder. The area is the figure that the lvs check reports,
+and the wiring is the capacitance that the pex check extracts.
 
 .. list-table:: drc, lvs and pex of the test instances and of puf_sa
    :header-rows: 1
@@ -1141,15 +1527,13 @@ pex check extracts.
    * - puf_sa
      - pass, no violation
      - pass, 44 devices and 7 ports match
-     - 367.63
-     - 105.46
+     - 384.85
+     - 157.31
 
-The run ended SIGNOFF OPEN, with puf_sa not signed off, because the spec check
-stays open until the benches of steps 2 and 3 are built. The lock, pex, lvs,
-drc and faults checks passed, and lef, rebuilt and goals did not apply. The
-fault no_guard_ring, which leaves the p ring of puf_sa unplaced, was caught by
-lvs of puf_sa. The drc check ran no antenna rules and no density rules, as it
-noted. make test on the same tree ended with 172 passed, 0 failed.
+The run held only these three checks and is therefore no sign-off. It ended
+SIGNOFF PARTIAL, with lock, lef, spec, rebuilt, goals and faults not run. The
+drc check ran no antenna rules and no density rules, as it noted. make test on
+the same tree ended with 372 passed, 0 failed.
 
 6.4 Coverage
 ============
@@ -1166,21 +1550,33 @@ tests draw in batch Magic is not signed off.
      - Drawn in
      - drc and lvs
    * - one-row pair, pfet_01v8, four fingers, one dummy
-     - prim_diffpair, puf_sa
+     - prim_diffpair
      - run
    * - two-row pair, pfet_01v8, four fingers, one dummy, with metal1 jumpers
        and one n-well over both rows
      - prim_diffpair_rows2
      - run
-   * - one-row pairs of pfet_01v8_lvt and nfet_01v8, two fingers
+   * - rows of diffpair_rows among other units, pfet_01v8, two fingers, one
+       dummy, with the terminals mapped to nets
+     - puf_sa
+     - run, within puf_sa
+   * - loose units of nfet_01v8, pfet_01v8_hvt and pfet_01v8_lvt
      - puf_sa
      - run, within puf_sa
    * - p and n rings of width 0.43 um with met1 contacts
      - prim_guardring, prim_diffpair, prim_diffpair_rows2, puf_sa
      - run
-   * - macro items, metal3 columns, rails, rail rows and centred rows
+   * - metal3 columns, centred rows, mirror pairs, reaching columns, a column
+       on the centre line, two columns sharing one x, rails, rail rows and
+       ties
      - puf_sa
      - run, within puf_sa
+   * - a subcell placed turned by 180 degrees, via3 and a metal4 strap
+     - puf_sa
+     - run, within puf_sa
+   * - macro items
+     - none
+     - not run
    * - two-row NMOS pairs
      - tests/layout.test only
      - not run
@@ -1201,6 +1597,15 @@ pair with dummies 0 and checks that the pair has no DUMMY port. It also checks
 that route_rows refuses a unit narrower than its device minimum, a unit with a
 missing key and a VSS terminal in a row outside the rail_rows of VSS. It checks
 the placement of the units and the ports, not their DRC or LVS.
+
+tests/rows.test runs the column search in a plain tclsh, without drawing. It
+checks that the partner of a mirror pair takes the image of the first column
+for either order of the pair, that a reaching net in no pair takes the centre
+line and a second such net a mirrored pair of columns beside it, and that two
+columns share an x only when a whole channel lies between them. It checks that
+a free column packs one pitch beside a taken one, the lower x first, and that
+the router refuses a full set of columns, a pair that reaches y0 unequally, an
+odd list of mirror pairs and a net named twice or paired with itself.
 
 -------------------------------------------------------------------------------
 7 Primitives not built yet
