@@ -49,12 +49,12 @@ set input_row [concat \
 # width, which keeps the row low.  The turned buffer is driven by HQ
 # and balances the load of the hold latch; its output is left open.
 set pmos_row [list \
-    [unit M3A   $pfet_lvt 1    0.35  DA    LA    LB  ] \
-    [unit M3B   $pfet_lvt 1    0.35  LA    DA    LB  ] \
-    [unit MRP1A $pfet_hvt 1.25 0.15  VDD   NR    LA  ] \
-    [unit MRP1B $pfet_hvt 1.25 0.15  NR    VDD   LA  ] \
-    [unit MRP2A $pfet_hvt 1.25 0.15  NR    HQ    HQB ] \
-    [unit MRP2B $pfet_hvt 1.25 0.15  HQ    NR    HQB ] \
+    [unit M3A   $pfet_lvt 1.5  0.35  DA    LA    LB  ] \
+    [unit M3B   $pfet_lvt 1.5  0.35  LA    DA    LB  ] \
+    [unit MRP1A $pfet_hvt 2    0.15  VDD   NR    LA  ] \
+    [unit MRP1B $pfet_hvt 2    0.15  NR    VDD   LA  ] \
+    [unit MRP2A $pfet_hvt 1.25 0.18  NR    HQ    HQB ] \
+    [unit MRP2B $pfet_hvt 1.25 0.18  HQ    NR    HQB ] \
     [unit MISP  $pfet_hvt 1    0.25  SAEB  VDD   SAE ] \
     [unit MBP   $pfet_hvt 2    0.25  VDD   Q     HQB ]]
 
@@ -66,7 +66,7 @@ set nmos_row [list \
     [unit MR3   $nfet     0.42 0.15  LA    VSS   SAEB] \
     [unit MRB   $nfet     0.42 0.15  BL    VSS   RST ] \
     [unit MR1   $nfet     0.42 0.15  DA    VSS   SAEB] \
-    [unit MISN  $nfet     0.5  0.15  SAEB  VSS   SAE ] \
+    [unit MISN  $nfet     1    0.18  SAEB  VSS   SAE ] \
     [unit M5A   $nfet     1    0.25  VSS   LA    LB  ] \
     [unit M5B   $nfet     1    0.25  LA    VSS   LB  ] \
     [unit MBN   $nfet     1    0.15  Q     VSS   HQB ]]
@@ -136,22 +136,22 @@ mildlatch::place $nmos_ring ring_nmos_b $axis2 0 180
 # ---------------------------------------------------------------------
 
 # Both p rings tap the substrate, but only metal joins them for LVS: a
-# metal4 strap on the axis runs over the whole block from the outer edge
-# of one ring to the outer edge of the other.
-set ring_outer [expr {[mildlatch::iu [snap_um [expr {$nmos_top + $band}]]] \
+# metal4 strap on the axis runs over the whole block between the centre
+# lines of the far sides of the two rings.
+set ring_far [expr {[mildlatch::iu [snap_um [expr {$nmos_top + $band}]]] \
                         + [mildlatch::iu [expr {$ring_width / 2.0}]]}]
 if {$axis2 % 2 != 0} {
     error "puf_sa: the centre line falls between grid points"
 }
 set axis [expr {$axis2 / 2}]
-foreach y [list $ring_outer [expr {-$ring_outer}]] {
+foreach y [list $ring_far [expr {-$ring_far}]] {
     mildlatch::via1 $axis $y
     mildlatch::via2 $axis $y
     mildlatch::via3 $axis $y
 }
 set strap [mildlatch::iu $strap_half]
-mildlatch::rect metal4 [expr {$axis - $strap}] [expr {-$ring_outer - $strap}] \
-    [expr {$axis + $strap}] [expr {$ring_outer + $strap}]
+mildlatch::rect metal4 [expr {$axis - $strap}] [expr {-$ring_far - $strap}] \
+    [expr {$axis + $strap}] [expr {$ring_far + $strap}]
 
 # ---------------------------------------------------------------------
 # Ports and probe labels

@@ -143,6 +143,25 @@ test column-reach-unequal {a pair with one net reaching y0 and one not is refuse
     columns_of $pair_points {mirror {DA DB}} DA
 } -returnCodes error -match glob -result {*DA DB must both*}
 
+test column-pair-half {a mirror pair with a column for only one of its nets is refused} -body {
+    mildlatch::RouteColumns {DB} {DB {{0 sd 1700} {1 sd 1500}} DA {{0 sd 300}}} {} \
+        0 2000 {mirror {DA DB}} 2000 {}
+} -returnCodes error -match glob -result {*DA DB must both*}
+
+test tie-inside {a tied net with a strip inside its row is refused before drawing} -body {
+    mildlatch::RouteTies {0} {{{{VDD sd 100 0 50} {VDD sd 300 0 50} {TAIL sd 500 0 50}} {}}} \
+        {VDD {0 900}} {VDD 0}
+} -returnCodes error -match glob -result {*VDD has a strip inside row 0*}
+
+test tie-ends {tied strips at both ends of a row give a bar to each rail line} -body {
+    mildlatch::RouteTies {1000} {{{{VDD sd 100 0 50} {TAIL sd 300 0 50} {VDD sd 500 0 50}} {}}} \
+        {VDD {-50 650}} {VDD 0}
+} -result {{-50 1000 126 1050} {474 1000 650 1050}}
+
+test tie-no-rail {a tied net without a rail is refused} -body {
+    mildlatch::RouteTies {0} {{{{VDD sd 100 0 50}} {}}} {} {VDD 0}
+} -returnCodes error -match glob -result {*VDD has no rail*}
+
 test mirror-odd {mirror pairs must come in twos} -body {
     mildlatch::mirror_map {DA DB LA}
 } -returnCodes error -match glob -result {*in twos*}

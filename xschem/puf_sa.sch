@@ -249,8 +249,8 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 -600 0 0 {name=MISN
-W=1
-L=0.15
+W=2
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -301,7 +301,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -480 0 0 {name=M3[1:0]
-W=1
+W=1.5
 L=0.35
 nf=1
 mult=1
@@ -352,7 +352,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -480 0 0 {name=M4[1:0]
-W=1
+W=1.5
 L=0.35
 nf=1
 mult=1
@@ -479,7 +479,7 @@ C {lab_pin.sym} 1860 -480 0 0 {name=l54 sig_type=std_logic lab=SAEB}
 C {lab_pin.sym} 1920 -430 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1930 -510 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -120 0 0 {name=MSETP1
-W=2.5
+W=4
 L=0.15
 nf=1
 mult=1
@@ -494,7 +494,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 40 0 0 {name=MSETP2
 W=2.5
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -548,7 +548,7 @@ C {lab_pin.sym} 360 200 0 0 {name=l67 sig_type=std_logic lab=HQ}
 C {lab_pin.sym} 420 250 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 430 170 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 760 -120 0 0 {name=MRESETP1
-W=2.5
+W=4
 L=0.15
 nf=1
 mult=1
@@ -563,7 +563,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 760 40 0 0 {name=MRESETP2
 W=2.5
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -9,10 +9,6 @@ namespace eval mildlatch {
     variable unit_places [dict create]
 }
 
-# Draws a matched pair A, B in a new cell and returns the cell name.  A
-# has ports DA, GA, SA and B has DB, GB, SB; every terminal of the end
-# dummies is on DUMMY, a port only when there are dummies.  The ports are
-# met2 tracks.
 # Rows of unit items of a matched pair, bottom row first, for the row
 # router.  nets maps the terminals DA GA SA DB GB SB DUMMY to the nets
 # of the cell that places the rows; a terminal not named keeps its own
@@ -24,6 +20,11 @@ proc mildlatch::diffpair_rows {parameters {nets {}} {prefix U}} {
     set l       [dict get $p l]
     set dummies [dict get $p dummies]
     set pattern [mildlatch::diffpair_pattern [dict get $p fingers] [dict get $p rows]]
+    dict for {terminal net} $nets {
+        if {$terminal ni {DA GA SA DB GB SB DUMMY}} {
+            error "diffpair: unknown terminal $terminal in the net map"
+        }
+    }
     set terminals [dict create]
     foreach terminal {DA GA SA DB GB SB DUMMY} {
         dict set terminals $terminal \
@@ -64,14 +65,16 @@ proc mildlatch::diffpair_rows {parameters {nets {}} {prefix U}} {
     return $rows
 }
 
+# Draws a matched pair A, B in a new cell and returns the cell name.  A
+# has ports DA, GA, SA and B has DB, GB, SB; every terminal of the end
+# dummies is on DUMMY, a port only when there are dummies.  The ports are
+# met2 tracks.
 proc mildlatch::diffpair {name parameters} {
     set p [mildlatch::diffpair_check $parameters]
     if {[lsearch [cellname list allcells] $name] >= 0} {
         error "diffpair: cell $name exists already"
     }
     set device  [dict get $p device]
-    set w       [dict get $p w]
-    set l       [dict get $p l]
     set dummies [dict get $p dummies]
 
     set rows [mildlatch::diffpair_rows $parameters]

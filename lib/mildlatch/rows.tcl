@@ -13,6 +13,9 @@ namespace eval mildlatch {
     variable via1_long     32
     variable via2_half     28
     variable via2_m2_long  37
+    variable via3_half     32
+    variable via3_m3_grow  18
+    variable via3_m4_grow  6
     variable m3_half       33
     variable column_pitch  126
     variable stub_half     26
@@ -51,13 +54,18 @@ proc mildlatch::via2 {x y} {
     mildlatch::rect via2   [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
+# The metal3 pad of a via3 is larger than the enclosure needs, so that
+# it holds the minimum metal3 area of 0.24 um2 on its own.
 proc mildlatch::via3 {x y} {
-    set h 32
-    mildlatch::rect metal3 [expr {$x - $h - 18}] [expr {$y - $h - 18}] \
-        [expr {$x + $h + 18}] [expr {$y + $h + 18}]
-    mildlatch::rect metal4 [expr {$x - $h - 6}] [expr {$y - $h - 6}] \
-        [expr {$x + $h + 6}] [expr {$y + $h + 6}]
-    mildlatch::rect via3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    variable via3_half
+    variable via3_m3_grow
+    variable via3_m4_grow
+    set h  $via3_half
+    set g3 [expr {$h + $via3_m3_grow}]
+    set g4 [expr {$h + $via3_m4_grow}]
+    mildlatch::rect metal3 [expr {$x - $g3}] [expr {$y - $g3}] [expr {$x + $g3}] [expr {$y + $g3}]
+    mildlatch::rect metal4 [expr {$x - $g4}] [expr {$y - $g4}] [expr {$x + $g4}] [expr {$y + $g4}]
+    mildlatch::rect via3   [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 # ---------------------------------------------------------------------
@@ -543,6 +551,12 @@ proc mildlatch::RouteColumns {joined net_points regions xmin xmax options axis2 
         }
     }
 
+    foreach {a b} [expr {$axis2 ne "" ? $pairs : {}}] {
+        if {($a in $joined) != ($b in $joined)} {
+            error "mildlatch: mirror pair $a $b must both have columns and reach alike"
+        }
+    }
+
     set order {}
     foreach net $joined {
         lassign [mildlatch::ColumnWish $net $net_points $regions] want lo hi
@@ -694,8 +708,10 @@ proc mildlatch::RouteChannels {regions rails column_x keep ties} {
 # Rail nets tied sideways: in the listed rows each source or drain strip
 # of the net must be the outermost strip of its row, and a metal1 bar
 # joins it to the rail line beside the row, so it needs no track.
-proc mildlatch::RouteTies {placed row_y regions rails ties} {
+# Returns the bars as {x1 y1 x2 y2}, found before anything is drawn.
+proc mildlatch::RouteTies {row_y regions rails ties} {
     variable stub_half
+    set bars {}
     set row_index 0
     foreach base $row_y terms_macros $regions {
         set terms [lindex $terms_macros 0]
@@ -727,11 +743,12 @@ proc mildlatch::RouteTies {placed row_y regions rails ties} {
                 } else {
                     error "mildlatch: tied net $net has a strip inside row $row_index"
                 }
-                mildlatch::rect metal1 $x1 [expr {$base + $ylo}] $x2 [expr {$base + $yhi}]
+                lappend bars [list $x1 [expr {$base + $ylo}] $x2 [expr {$base + $yhi}]]
             }
         }
         incr row_index
     }
+    return $bars
 }
 
 # Height of each row from its tracks: base y of each row's body and
@@ -962,8 +979,13 @@ proc mildlatch::route_rows {rows options} {
     lassign [mildlatch::RoutePlace $rows $options] placed axis2
     if {![dict exists $options mirror]} {
         set axis2 ""
-    } elseif {$axis2 eq ""} {
-        error "mildlatch: mirror pairs need centred rows"
+    } elseif {$axis2 eq "" || !$columns} {
+        error "mildlatch: mirror pairs need centred rows and columns"
+    }
+    foreach net $reach {
+        if {[dict exists $rails $net]} {
+            error "mildlatch: rail $net cannot reach y0"
+        }
     }
     lassign [mildlatch::RouteTerminals $placed] regions net_points
     set joined [mildlatch::RouteNets $net_points $rails $keep $reach $options]
@@ -994,11 +1016,15 @@ proc mildlatch::route_rows {rows options} {
     lassign [mildlatch::RouteHeights $placed $regions $layouts $extents \
                  [dict get $options y0] $gaps] row_y geometries ytop
 
+    set bars [mildlatch::RouteTies $row_y $regions $rails $ties]
+
     mildlatch::RouteDrawUnits $placed $row_y
     lassign [mildlatch::RouteDrawTracks $placed $row_y $regions $layouts $geometries $rails] \
         sites net_tracks
     mildlatch::RouteDrawColumns $column_x $net_tracks $columns $reach [dict get $options y0] sites
-    mildlatch::RouteTies $placed $row_y $regions $rails $ties
+    foreach bar $bars {
+        mildlatch::rect metal1 {*}$bar
+    }
 
     set jx_max $xmax
     if {!$columns && [dict size $column_x] > 0} {
