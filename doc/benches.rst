@@ -23,8 +23,8 @@ extraction unless it says otherwise.
 Unless a figure names another run, it comes from the sign-off run inside
 ``.ci/run`` on a clean clone of project commit 2d6611e (Section 9). The
 figures of Sections 5 to 8 that come from other runs name them. The new sizes
-and the compact, mirror-symmetric layout of the plan are the next step of the
-order of work and are not judged here.
+and the compact layout of the plan are not judged here. Their figures are in
+the layout report, puf_sa compact layout and sizing, on the same benches.
 
 -------------------------------------------------------------------------------
 2 Cell model

@@ -55,12 +55,13 @@ with the CI figures of the same commit.
 2.1 Design under test
 =====================
 
-The design is puf_sa at project commit 531883a. That is the two-half layout at
-the starting sizes, drawn as one half and its point image about the centre of
-the latch. Every run simulates the netlist that signoff extracts from
-build/gds/puf_sa.gds with Magic and checks against the xschem netlist with
-netgen. The layout and schematic netlists were built in a clean clone of that
-commit, and netgen reported that the circuits match uniquely.
+The design is puf_sa at project commit d28b2cb, the two-half layout after the
+resizing of the layout report (puf_sa compact layout and sizing, Section 5),
+drawn as one half and its point image about the centre of the latch. Every run
+simulates the netlist that signoff extracts from build/gds/puf_sa.gds with
+Magic and checks against the xschem netlist with netgen. The layout and
+schematic netlists were built in a clean clone of that commit by its own CI
+run, and netgen reported that the circuits match uniquely.
 
 2.2 Bench
 =========
@@ -152,31 +153,27 @@ reports that the keys, types and limits are valid.
 3.3 Commands
 ============
 
-The commands below were run in that order in a clean clone, with PDK_ROOT set
-to the folder that holds sky130A. The only files added to the clone were
-signoff/crossings.toml and this report.
+The commands below were run in that order in a clean clone of the project
+repository, with the shared folder of the project beside it and PDK_ROOT set
+to the folder that holds sky130A. The layouts and netlists were those that
+.ci/run had built in the same clone.
 
 ::
 
-    git clone /work/main /tmp/crossings/main
-    rsync -a /work/shared/ /tmp/crossings/shared/
-    cd /tmp/crossings/main
     git rev-parse --short HEAD
-    make layout netlist
-    signoff sim signoff/puf_sa.toml decision
-    signoff sim signoff/puf_sa.toml decision --corner ss --at temp=-40 \
-        --out build/signoff/crossing_ss_cold
-    signoff sim signoff/puf_sa.toml decision --corner ff --at vdd=1.6 \
-        --at temp=125 --out build/signoff/crossing_ff_hot
+    bash .ci/run
     signoff validate signoff/crossings.toml
     signoff sim signoff/crossings.toml decision
+    signoff sim signoff/puf_sa.toml decision
 
-The first ``signoff sim`` runs the three CI corners at both temperatures. The
-next two run the slow and cold crossing and the fast and hot crossing at low
-supply through overrides of the CI configuration, which keep each corner's
-passives. The last one runs all six crossings from signoff/crossings.toml.
-Each run used one ngspice-45 thread and seed 1, and no run log holds an error
-or a warning.
+The first ``signoff sim`` runs all six crossings from signoff/crossings.toml,
+and the second runs the three CI corners at both temperatures. Each run used
+one ngspice thread and seed 1, and no run log holds an error or a warning. An
+earlier run at project commit 531883a, before the resizing, also ran the slow
+and cold crossing and the fast and hot crossing at low supply through the
+overrides ``--corner ss --at temp=-40`` and ``--corner ff --at vdd=1.6 --at
+temp=125`` of the CI configuration. They gave the same figures as the
+crossings of signoff/crossings.toml in that run.
 
 -------------------------------------------------------------------------------
 4 Results
@@ -187,10 +184,10 @@ or a warning.
 
 The figures of the run of signoff/crossings.toml are given in the table below.
 Every crossing read the right bit in all three reads. After the +10 mV read Q
-stood at the supply, and after the 0 and -10 mV reads it stood within 2 uV
+stood at the supply, and after the 0 and -10 mV reads it stood within 5 uV
 of 0 V.
 
-.. list-table:: Decision time at the crossings, commit 531883a
+.. list-table:: Decision time at the crossings, commit d28b2cb
    :header-rows: 1
    :widths: 20 8 9 10 13 11 11 10 8
 
@@ -208,59 +205,57 @@ of 0 V.
      - 1.60 V
      - -40 C
      - high R and C
-     - 2.5385
-     - 2.7883
-     - 2.7883
+     - 2.3546
+     - 2.5688
+     - 2.5688
      - pass
    * - ff_low_supply_hot
      - ff
      - 1.60 V
      - 125 C
      - low R and C
-     - 1.5272
-     - 1.6679
-     - 1.6679
+     - 1.4118
+     - 1.5515
+     - 1.5515
      - pass
    * - ss_low_rc_cold
      - ss
      - 1.60 V
      - -40 C
      - low R and C
-     - 2.5385
-     - 2.7883
-     - 2.7883
+     - 2.3546
+     - 2.5688
+     - 2.5688
      - pass
    * - ss_low_rc_hot
      - ss
      - 1.60 V
      - 125 C
      - low R and C
-     - 2.1438
-     - 2.3501
-     - 2.3501
+     - 1.9034
+     - 2.1008
+     - 2.1008
      - pass
    * - ff_high_rc_cold
      - ff
      - 1.95 V
      - -40 C
      - high R and C
-     - 0.9607
-     - 1.0632
-     - 1.0632
+     - 0.8821
+     - 0.9629
+     - 0.9629
      - pass
    * - ff_high_rc_hot
      - ff
      - 1.95 V
      - 125 C
      - high R and C
-     - 1.0694
-     - 1.1777
-     - 1.1777
+     - 0.9834
+     - 1.0823
+     - 1.0823
      - pass
 
-The two override runs of the CI configuration gave the same delay_rise,
-delay_fall and decision_ns as ss_cold and ff_low_supply_hot to every printed
-digit. Every crossing meets the 3 ns limit. The -10 mV read, in which Q falls,
+Every crossing meets the 3 ns limit. The -10 mV read, in which Q falls,
 is the slower read at every crossing.
 
 4.2 CI corners of the same commit
@@ -268,9 +263,9 @@ is the slower read at every crossing.
 
 The figures of the three CI corners from the first ``signoff sim`` of Section
 3.3 are given in the table below. signoff reported the decision_time row as met
-with a worst value of 2.7883 ns at ss, -40 C.
+with a worst value of 2.5688 ns at ss, -40 C.
 
-.. list-table:: Decision time at the CI corners, commit 531883a
+.. list-table:: Decision time at the CI corners, commit d28b2cb
    :header-rows: 1
    :widths: 14 14 16 18 18 20
 
@@ -283,39 +278,39 @@ with a worst value of 2.7883 ns at ss, -40 C.
    * - tt
      - 1.80 V
      - -40 C
-     - 1.3875
-     - 1.5270
-     - 1.5270
+     - 1.2676
+     - 1.3854
+     - 1.3854
    * - tt
      - 1.80 V
      - 125 C
-     - 1.4145
-     - 1.5437
-     - 1.5437
+     - 1.2772
+     - 1.4051
+     - 1.4051
    * - ss
      - 1.60 V
      - -40 C
-     - 2.5385
-     - 2.7883
-     - 2.7883
+     - 2.3546
+     - 2.5688
+     - 2.5688
    * - ss
      - 1.60 V
      - 125 C
-     - 2.1438
-     - 2.3501
-     - 2.3501
+     - 1.9034
+     - 2.1008
+     - 2.1008
    * - ff
      - 1.95 V
      - -40 C
-     - 0.9607
-     - 1.0632
-     - 1.0632
+     - 0.8821
+     - 0.9629
+     - 0.9629
    * - ff
      - 1.95 V
      - 125 C
-     - 1.0694
-     - 1.1777
-     - 1.1777
+     - 0.9834
+     - 1.0823
+     - 1.0823
 
 -------------------------------------------------------------------------------
 5 Findings
@@ -325,11 +320,10 @@ with a worst value of 2.7883 ns at ss, -40 C.
 ===========================
 
 The slow and cold crossing is the worst case of all runs, and its decision_ns
-of 2.7883 ns leaves 0.21 ns, or 7.1% of the limit. That is within 10% of the
-limit. The plan of architecture Section 1.5 expects 2.3 ns there, and its
-what-if of the starting sizes on the first layout's wiring gave 2.4 ns. A
-change that adds capacitance to a latch or drain node, or slows the hold latch
-or the buffer, should be judged at this crossing first.
+of 2.5688 ns leaves 0.43 ns, or 14% of the limit. At project commit 531883a,
+before the resizing, the same crossing gave 2.7883 ns, 7.1% from the limit.
+A change that adds capacitance to a latch or drain node, or slows the hold
+latch or the buffer, should be judged at this crossing first.
 
 5.2 Passives have no effect on this netlist
 ===========================================
@@ -346,8 +340,10 @@ passive libraries, and both read the same cell netlist.
 These crossings were run as the plan asks, but they do not show how the
 decision time moves with the spread of the wiring capacitance, which the C
 corners are meant to cover. No key of the analog configuration scales the
-extracted wiring with the cap corner. Until one does, the passives crossings
-count as run but close nothing beyond the transistor corners.
+extracted wiring with the cap corner, so the item stands on the pending list as
+a limit of the sign-off tool. The layout report, Section 6, gives the decision
+time at ss and -40 C with every wiring capacitor scaled from 0.8 to 1.4 in its
+place.
 
 -------------------------------------------------------------------------------
 6 Scope

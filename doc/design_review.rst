@@ -23,8 +23,10 @@ plan. Section 3 holds the cases of a second review of the plan, which was filed
 as an issue of the project. Section 4 holds the findings R11 to R19 of the
 review of the first layout and of the review of the plan change that followed
 it. The severities are those of the reviews themselves. Figures of this
-project's benches name their run, and most come from the bench report, puf_sa
-bench report, first layout.
+project's benches name their run. Those of the first layout come from the bench
+report, puf_sa bench report, first layout, and those of the compact layout of
+step 3 from the layout report, puf_sa compact layout and sizing, and from the
+CI run that closed step 3 (Section 4.1).
 
 -------------------------------------------------------------------------------
 2 Findings of the design review
@@ -100,9 +102,11 @@ of mild-latch architecture that now carries the fix.
        is 0.5 nA (Sections 1.3 and 1.5).
      - The idle bench and the idle_current row, at -40 C and 125 C at every
        corner, after a read of a 1 and after a read of a 0.
-     - Measured, met. The idle bench gives at most 1.10 nA, at ff and
-       125 C, over 100 ns from 1 us after a read, on the first layout (bench
-       report Section 4).
+     - Measured, met. On the compact layout the idle bench gives at most
+       3.64 nA, at ff and 125 C, over 100 ns from 1 us after a read (layout
+       report Section 4.1). The devices that hold the supply at rest follow
+       the leakage budget of the plan rather than the old rule, with the
+       tail switch at 12/0.35 hvt (R11).
    * - R2
      - With hvt latch PMOS the sum of the latch thresholds at ss and -40 C
        is 1.83 V, above the supply, so regeneration stalls and the decision
@@ -114,9 +118,9 @@ of mild-latch architecture that now carries the fix.
        (Section 1.3). The locked decision_time row runs at -40 C and 125 C
        at every corner (Section 1.6).
      - The decision bench and the decision_time row.
-     - Measured, missed. The latch PMOS are pfet_01v8_lvt and the row runs
-       at both temperatures. The first layout gives 6.32 ns at ss and -40 C and
-       6.80 ns at 125 C, which the slow hold latch and buffer set (R11).
+     - Measured, met. The latch PMOS are pfet_01v8_lvt and the row runs
+       at both temperatures. The compact layout gives 2.57 ns at ss and
+       -40 C and 2.10 ns at 125 C (layout report Section 4.1).
    * - R3
      - A separate sign-off configuration for the primitives has no
        bench-measured row, and the sign-off command stops on an analog
@@ -167,10 +171,10 @@ of mild-latch architecture that now carries the fix.
        printed only when Q holds the expected bit after that read. The
        decision bench reads the opposite bit first (Sections 1.4 and 3.2).
      - The powerup and decision_time rows, each for both bit values.
-     - Measured. The decision bench reads a large 0 first and times both
-       signs. The power-up bench gives 35.7 ns at tt and 35.2 ns at ff, and no
-       figure at ss, where Q still holds its power-up state at the end of the
-       first window.
+     - Measured, met. The decision bench reads a large 0 first and times
+       both signs. On the compact layout the power-up bench gives 34.70 ns at
+       tt, 35.05 ns at ss and 34.51 ns at ff (layout report Section 4.1). On
+       the first layout it gave no figure at ss.
    * - R7
      - The gate capacitance of the input pair, about 26 fF, exceeds that of
        the bitline, so the rise of SAE lifts both floating bitlines by about
@@ -208,9 +212,11 @@ of mild-latch architecture that now carries the fix.
        2/0.5, the target sigma is 5.1 mV, and a symmetric layout of the
        drain and output nodes holds the mean within 2 mV (Section 1.5).
      - The offset_sigma and offset_3sigma rows on the extracted netlist.
-     - Measured, met at tt and ff and not measured at ss. Over the 40 CI
-       seeds sigma is 3.69 mV at tt and 3.67 mV at ff, and the systematic offset
-       of the first layout's wiring is -11.9 mV at tt (R12, R17).
+     - Measured, met. On the compact layout sigma over the 40 CI seeds is
+       5.20 mV at tt, 5.25 mV at ss and 5.74 mV at ff, and the offset
+       without mismatch is one half step of the bisection (0.625 mV) at every
+       corner (layout report Section 4.1). The first layout's wiring gave
+       -11.9 mV at tt (R12, R17).
    * - R10
      - The hold latch and buffer take 0.8 ns to 1.2 ns at ss rather than the
        0.5 ns budgeted, and the SAE inverter had no line in the decision
@@ -220,18 +226,20 @@ of mild-latch architecture that now carries the fix.
        PMOS stack and the SAE inverter at 0.1 ns, for 2.1 ns planned against
        the 3 ns limit (Section 1.5).
      - The decision_time row.
-     - Measured, missed. At tt and -40 C the NOR2 and the buffer take
-       1.05 ns of the 3.13 ns from SAE to a rising Q (bench report Section 6),
-       and at ss they hold the decision above 6 ns (R11).
+     - Measured, met. At ss and -40 C the hold latch and the buffer took
+       1.16 ns of the 2.78 ns from SAE to a falling Q at the starting sizes of
+       the compact layout (layout report Section 4.2). Wider NOR2 pull-ups
+       on the LA and LB side and a faster SAE inverter bring the row to
+       2.57 ns there.
 
 2.3 Coverage by step
 ====================
 
 The benches of step 2 of the order of work, the offset, decision, idle and
-power-up benches on the extracted netlist, now measure R1, R2 and R5 to R10.
-Of these only R1 is met, because the first layout with the first sizes is both
-slow and offset by its wiring. Step 3, the compact and mirror-symmetric layout
-at the starting sizes, is to meet the others. The 16x16 model array bench and
+power-up benches on the extracted netlist, measure R1, R2 and R5 to R10. On the
+first layout only R1 was met, because that layout with the first sizes was both
+slow and offset by its wiring. The compact layout of step 3, drawn as one half
+and its point image, meets them all at every corner. The 16x16 model array bench and
 the bank rail bench come with step 5. The table below groups the findings by
 the step that brings or completes their coverage.
 
@@ -336,10 +344,14 @@ from that review. The plan that changed after it went to one more review
 against the requirements, and findings R16 to R19 came from it. Both
 reviews eased no requirement.
 
-The benches of this project were then run on the same first layout. Their
-figures are entered in the last column below, each with its run. CI names the
-sign-off run inside .ci/run on a clean clone of project commit 2d6611e, and
-the bench report is puf_sa bench report, first layout.
+The benches of this project were then run on the same first layout, and later
+on the compact layout of step 3. Their figures are entered in the last column
+below, each with its run. CI of the first layout names the sign-off run inside
+.ci/run on a clean clone of project commit 2d6611e, and the bench report is
+puf_sa bench report, first layout. The compact layout's figures come from
+signoff sim at project commit 82c3915 (layout report, puf_sa compact layout and
+sizing) and from .ci/run on a clean clone of project commit d28b2cb, which
+gave the same figures.
 
 4.2 Findings and coverage
 =========================
@@ -368,8 +380,11 @@ of mild-latch architecture that now carries the fix.
        hold latch and buffer, and a leakage budget in place of the old rule
        (Sections 1.3 and 1.5).
      - The decision_time row at -40 C and 125 C at every corner.
-     - Confirmed on the first layout in CI: 6.32 ns at ss, -40 C, 6.80 ns at
-       ss, 125 C and 3.59 ns at tt, -40 C. The new sizes are step 3.
+     - Met on the compact layout: 2.57 ns at ss, -40 C, 2.10 ns at ss,
+       125 C and 1.39 ns at tt, -40 C (CI at d28b2cb). The first layout gave
+       6.32 ns, 6.80 ns and 3.59 ns at ss, -40 C, ss, 125 C and tt, -40 C.
+       The row holds with up to 30% more wiring capacitance than extracted
+       at ss, -40 C (layout report Section 6).
    * - R12
      - The unequal wiring of the pairs gives a systematic offset of -10.5 mV
        at tt, and with mismatch the mean - 3 sigma falls near the -24 mV
@@ -380,17 +395,20 @@ of mild-latch architecture that now carries the fix.
        and 2.2).
      - The offset_3sigma row, the goal spec.offset_systematic and the
        capacitances of the pairs.
-     - Confirmed in CI: -11.9 mV at tt and -13.1 mV at ff without mismatch.
-       Over 160 samples at tt (signoff sim, seed 7) the mean is -10.9 mV and
-       mean - 3 sigma -27.6 mV. The symmetric layout is step 3.
+     - Met on the compact layout (CI at d28b2cb): the offset without
+       mismatch is +-0.625 mV, one half step of the bisection, at every
+       corner, and offset_3sigma runs from -17.62 mV to 16.81 mV at its worst
+       corner, ff. The pair-balance check finds every capacitance, junction
+       and coupling of the pairs equal to the last digit. The first layout
+       gave -11.9 mV at tt and -13.1 mV at ff without mismatch.
    * - R13
      - An lvt input pair is the fastest variant but gives 10.8 mV of offset
        sigma.
      - medium
      - The input pair stays pfet_01v8, at 12/0.35 (Section 1.5).
      - The offset_sigma row.
-     - Not exercised yet, as the input pair is still the first sizes'
-       pfet_01v8 4 x 2/0.6. Step 3.
+     - Met. The compact layout draws the input pair as pfet_01v8 12/0.35,
+       and offset_sigma is at most 5.74 mV, at ff (CI at d28b2cb).
    * - R14
      - Four bisections of 9 steps of an 18.5 ns transient would cost about
        26 s a sample, which 2 cores cannot afford with the rest of CI.
@@ -407,9 +425,10 @@ of mild-latch architecture that now carries the fix.
      - The window is 100 ns from 1 us after the read, stated in the
        datasheet (Section 3.2).
      - The idle_current row.
-     - Measured in CI: at most 1.10 nA at ff, 125 C. The same deck with its
-       window moved gives 5.09 nA at 0.1 us, 1.61 nA at 0.5 us and 0.82 nA
-       at 2 us (bench report Section 5).
+     - Measured in CI at d28b2cb: at most 3.64 nA at ff, 125 C, on the
+       compact layout. On the first layout the same deck gave 1.10 nA, and
+       with its window moved 5.09 nA at 0.1 us, 1.61 nA at 0.5 us and
+       0.82 nA at 2 us (bench report Section 5).
    * - R16
      - A single ABBAABBA row with shared diffusion gives one side three drain
        strips and the other two, an imbalance that the extracted wiring does
@@ -421,8 +440,13 @@ of mild-latch architecture that now carries the fix.
        (Sections 1.3 and 3.2).
      - The project's pair-balance check and the goal
        spec.offset_systematic.
-     - The goal runs in CI and is missed on the first layout (-13.1 mV at
-       ff, -319.4 mV at ss). The pair-balance check is step 3.
+     - Met. The pair-balance check (check/pair_balance.tcl) runs in CI
+       after signoff on the netlist that signoff extracts and compares 51
+       items, among them the drain and source areas and perimeters of each
+       pair net and the couplings to other pairs as images. All agree to the
+       last digit on the compact layout, and the goal
+       spec.offset_systematic is met at +-0.625 mV (CI at d28b2cb). On the
+       first layout the goal was missed at -13.1 mV at ff.
    * - R17
      - The offset budget rested on 12-sample figures, and the first layout's
        40 samples gave a mean - 3 sigma of -27.6 mV.
@@ -430,10 +454,11 @@ of mild-latch architecture that now carries the fix.
      - A budget of 5 mV sigma after extraction and a mean within 2 mV
        (Section 1.5).
      - The offset_sigma and offset_3sigma rows.
-     - Measured: 3.69 mV at tt and 3.67 mV at ff over the 40 CI seeds, and
-       5.56 mV at tt over 160 other samples. The printed figure has two
-       branches, so its 40-sample sigma scatters more than 11% (bench
-       report Section 5).
+     - Met on the compact layout: 5.20 mV at tt, 5.25 mV at ss and 5.74 mV
+       at ff over the 40 CI seeds (CI at d28b2cb), against 5 mV planned. On
+       the first layout 160 samples at tt gave 5.56 mV. The printed figure
+       has two branches, so its 40-sample sigma scatters more than 11%
+       (bench report Section 5).
    * - R18
      - Four bisections at the first measured rate take about 17.6 s a
        sample, a 12 ns transient cannot hold the 5 ns windows, and the CI
@@ -443,15 +468,17 @@ of mild-latch architecture that now carries the fix.
        and bisects over +-320 mV, and the CI table holds every part
        (Sections 3.2 and 4).
      - The timing of one offset sample and the CI duration.
-     - Measured: 6.4 s to 6.9 s a sample, and the CI duration on 2 and on
-       8 cores is in the bench report, Section 9. At ss the comparator does
-       not resolve within the window, and the systematic figure runs to
-       -319.4 mV as planned.
+     - Measured: 6.4 s to 6.9 s a sample on the first layout, and the CI
+       duration on 2 and on 8 cores is in the bench report, Section 9. On
+       the first layout the comparator did not resolve within the window at
+       ss and the systematic figure ran to -319.4 mV as planned. The compact
+       layout resolves at every corner.
    * - R19
      - The cross-coupled PMOS share no terminal, so a row with shared
        diffusion would merge DA with DB or LA with LB.
      - medium
      - Such a pair keeps every unit in its own diffusion (Section 2.1).
      - The LVS of puf_sa.
-     - Covered in CI: lvs of puf_sa passes, and the landed primitive draws
-       each unit in its own diffusion.
+     - Covered in CI: lvs of puf_sa passes. In the compact layout M3 and M4
+       are each two units in their own diffusion on their own half of the
+       block, so no strip of one is shared with the other.

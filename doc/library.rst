@@ -547,6 +547,9 @@ drawing and carry no error code.
      - a cell of that name is loaded in the session
    * - diffpair: no track for port PORT in NAME
      - the router drew no track for one of the ports
+   * - diffpair: unknown terminal TERMINAL in the net map
+     - the net map given to diffpair_rows names a key other than DA, GA, SA,
+       DB, GB, SB and DUMMY
 
 -------------------------------------------------------------------------------
 4 guardring
@@ -731,6 +734,9 @@ the routing before anything is painted in the edit cell.
    * - RouteHeights
      - Stacks the rows from y0 and sets the y of the first source-drain track
        and the first gate track of each row.
+   * - RouteTies
+     - Finds the metal1 bars of tied rail nets and checks the tied strips
+       (Section 5.6.1). route_rows paints the bars after the columns.
    * - RouteDrawUnits
      - Places the units and macros, with the tie cap of each tied unit
        (Section 3.5).
@@ -741,14 +747,13 @@ the routing before anything is painted in the edit cell.
    * - RouteDrawColumns
      - Draws the metal3 columns with a via2 on each track of their net, or the
        metal1 jumpers with a via1 on each track.
-   * - RouteTies
-     - Draws the metal1 bars of tied rail nets (Section 5.6.1).
 
 Between RouteNets and RouteColumns, route_rows takes the extent of the rows
 and sets the x of the rails (Section 5.6). After RoutePlace it refuses the
-mirror option when the rows are not centred, and it returns an empty axis2
-when the mirror option is absent. RouteTies runs last, so its checks come
-after the drawing (Section 5.8).
+mirror option when the rows are not centred or have no columns, and a rail net
+named in reach, and it returns an empty axis2 when the mirror option is
+absent. Every check runs before RouteDrawUnits, so a refused call paints
+nothing (Section 5.8).
 
 5.1.1 Point image of puf_sa
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1343,8 +1348,10 @@ gate pad.
 mildlatch::via1 X Y and mildlatch::via2 X Y paint a via with its pads centred
 on the point, at the sizes of the table. mildlatch::via3 X Y paints a square
 via3 of 0.32 um with a square metal3 pad of 0.50 um and a square metal4 pad of
-0.38 um. These three sizes are fixed inside the procedure and have no
-variable. puf_sa uses via3 only at the two ends of its metal4 strap.
+0.38 um, set by the variables via3_half (32 units), via3_m3_grow (18 units)
+and via3_m4_grow (6 units). The metal3 pad is larger than the enclosure needs,
+so that it holds the minimum metal3 area of 0.24 um2 on its own. puf_sa uses
+via3 only at the two ends of its metal4 strap.
 
 5.8 Errors
 ==========
@@ -1352,9 +1359,8 @@ variable. puf_sa uses via3 only at the two ends of its metal4 strap.
 The errors raised by the router and its helpers are given in the table below.
 The first three come from the check of unit items and carry the error code
 {MILDLATCH PARAM}. The others carry none. The errors of the steps before
-RouteDrawUnits stop the routing before anything is painted in the edit cell.
-The two errors of tied nets are raised by RouteTies after the rows, tracks and
-columns are drawn, so they leave the edit cell partly drawn.
+RouteDrawUnits stop the routing before anything is painted in the edit cell,
+and every error of the table is raised before that step.
 
 .. list-table:: Router errors
    :header-rows: 1
@@ -1369,8 +1375,10 @@ columns are drawn, so they leave the edit cell partly drawn.
    * - unit NAME: w must be at least MIN um for DEVICE, got VALUE
      - w of a unit item is below the device minimum (l alike, and the other
        length messages of Section 2.6)
-   * - mildlatch: mirror pairs need centred rows
-     - the mirror option is given without center 1
+   * - mildlatch: mirror pairs need centred rows and columns
+     - the mirror option is given without center 1 or with columns 0
+   * - mildlatch: rail NET cannot reach y0
+     - a net of the reach option is a rail net
    * - mildlatch: rail NET has a terminal in row ROW, outside its rows ROWS
      - a net of the rail_rows option has a terminal or a macro port in a row
        that the option does not give for it
@@ -1383,8 +1391,8 @@ columns are drawn, so they leave the edit cell partly drawn.
      - a net of a pair is already in another pair, or a net is paired with
        itself
    * - mildlatch: mirror pair A B must both have columns and reach alike
-     - the first net A of a pair needs a column and its partner B does not,
-       or one of them is named in reach and the other is not
+     - one net of a pair needs a column and its partner does not, or one of
+       them is named in reach and the other is not
    * - mildlatch: no free column for net NET
      - no column position meets the rules of Section 5.5.1
    * - mildlatch: tied net NET has no rail

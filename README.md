@@ -35,11 +35,11 @@ The own tests of the layout library run with the command below. It prints one cl
 
     make test
 
-The pair-balance check compares the nets of each matched pair in the extracted netlist of puf_sa within 2% (`doc/pair_balance.rst`). It runs on the file that `signoff extract signoff/puf_sa.toml puf_sa` writes.
+The pair-balance check compares the nets of each matched pair in the extracted netlist of puf_sa within 2% (`doc/pair_balance.rst`). The command below has signoff extract puf_sa and then runs the check on that netlist, with the hold-latch nets, the NOR2 stack nodes and the buffer outputs compared as point images. It fails when any item is more than 2% apart.
 
-    tclsh check/pair_balance.tcl build/extracted/puf_sa.spice
+    make balance
 
-`make layout` builds only the GDS files, which is the build step of a planted fault. `.ci/run` runs `make test`, then `make`, prints `signoff/pending`, and fails unless the sign-off verdict is PASS or OPEN. It runs with an empty HOME.
+`make layout` builds only the GDS files, which is the build step of a planted fault. `.ci/run` runs `make test`, then `make`, then `make balance`, prints `signoff/pending`, and fails unless the sign-off verdict is PASS or OPEN and the pair balance passes. It runs with an empty HOME.
 
 ## 4 The block
 
@@ -55,7 +55,7 @@ The ports of `puf_sa` are listed in the table below.
 
 The load on Q covers the input of a scan flip-flop and its wire. The offset, decision, idle and power-up benches carry this load, and the array bench will carry it when it is built. The latch outputs (LA, LB) and the input-pair drains (DA, DB) are labelled in the top cell for the benches.
 
-The layout has two guard rings, which are the only taps of the block. A p+ ring encloses the NMOS devices and an n+ ring in one n-well encloses the PMOS devices. The input pair and both cross-coupled pairs are common-centroid rows with end dummies drawn by the diffpair primitive.
+The layout is one half cell and the same half turned by 180 degrees about the centre of the latch, so that each net of a matched pair is the exact point image of its partner (`doc/layout.rst`). The PMOS devices of both halves lie in one n-well band across the centre, enclosed by an n+ ring. The NMOS devices lie in two bands outside it, each enclosed by a p+ ring, and a metal4 strap on the axis joins the two p rings. The rings are the only taps of the block. The input pair is a common-centroid ABBA row of the diffpair primitive in each half, with end dummies tied to TAIL, which gives ABBA over BAAB for the whole block. Each side of both cross-coupled pairs has its units in their own diffusion. The turned half holds a copy of the output buffer, driven by HQ with its output open, which balances the load of the hold latch.
 
 ## 5 Repository
 
@@ -69,8 +69,8 @@ The folders of the project are listed below.
 | model/ | the B-source model of the soft-breakdown cell, its Tcl package, and the batch ngspice runner that it and the bench tests share |
 | check/ | the pair-balance check of the extracted netlist and its ngspice AC comparison |
 | xschem/ | symbols and schematics of puf_sa and the primitives, and `netlist.sh` |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| doc/ | the design review record, the bench report, the library manual and the pair-balance check |
+| signoff/ | the configuration, the locked limits copy, the pending list, and the configuration of the crossings run that CI does not run |
+| doc/ | the design review record, the bench report, the layout and sizing report, the crossings report, the library manual and the pair-balance check |
 | tests/ | own tests, tests/cases (inputs written here) and tests/faults (planted patches); files taken from elsewhere will go to tests/fixtures |
 
 The behavioural model and the LEF views will get the folders verilog/ and lef/ when they are built. Everything under `build/` is generated and is never committed, nor are GDS files, waveforms or extraction output.
