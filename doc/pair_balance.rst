@@ -167,7 +167,9 @@ Nets outside the pairs that are drawn as mirror images of each other, such as
 the nets of the hold latch, are named with the option ``-mirror``. Its value is
 a Tcl list of nets taken two at a time, and each two are the image of each
 other. For puf_sa, HQ is the image of HQB and NR of NS, because LA drives HQ and
-NR where LB drives HQB and NS. The order within each two does not matter. A net
+NR where LB drives HQB and NS. The compact layout also draws Q, the output of
+the buffer, as the image of QB, the open output of its copy in the turned half,
+so CI names the three sets hq hqb nr ns q qb (``make balance``). The order within each two does not matter. A net
 of a mirror set gets mirror items in place of outside items. A mirror set that
 names an odd number of nets, a pair net, a net twice or a net that is not in
 the netlist stops the check. The default is no mirror set, under which the
@@ -196,6 +198,9 @@ it, first with the hold-latch nets as outside nets and then as mirror sets.
     signoff extract signoff/puf_sa.toml puf_sa
     tclsh check/pair_balance.tcl build/extracted/puf_sa.spice
     tclsh check/pair_balance.tcl -mirror 'hq hqb ns nr' build/extracted/puf_sa.spice
+
+CI runs the same extraction and the check with the mirror sets of the compact
+layout through ``make balance``, and fails when the check fails.
 
 4.2 Output
 ==========
@@ -445,6 +450,22 @@ DB-NR, both zero.
 ::
 
     pair balance: FAIL, 38 items past 2%, worst 100.00% (mirror BL-NS against BLB-NR)
+
+6.1 Compact layout
+==================
+
+The compact layout of step 3 draws puf_sa as one half and its point image
+(layout report, puf_sa compact layout and sizing). On its netlist at project
+commit 82c3915, with the mirror sets hq hqb nr ns q qb, the check forms 51
+items and every one agrees to the last printed digit. The last line is the one
+below, and .ci/run on a clean clone of project commit d28b2cb printed the same.
+
+::
+
+    pair balance: PASS, worst 0.00% (wiring BL against BLB)
+
+The AC comparison of Section 5 gives 11.3482 fF for DA on that netlist, equal
+to the check's own sum.
 
 -------------------------------------------------------------------------------
 7 Tests
