@@ -1506,7 +1506,11 @@ The results are given in the table below. They come from
 signoff run signoff/puf_sa.toml --only drc,lvs,pex -v, run on this tree at
 commit ae84a99 after make layout netlist had built every layout and netlist
 into an empty build folder. The area is the figure that the lvs check reports,
-and the wiring is the capacitance that the pex check extracts.
+and the wiring is the capacitance that the pex check extracts. puf_sa was
+resized after that commit without a change of its units. Its area and wiring
+in the table are those of the sign-off run inside .ci/run on a clean clone of
+commit d28b2cb, which passed drc, lvs and pex, and its device count is that of
+the run at ae84a99.
 
 .. list-table:: drc, lvs and pex of the test instances and of puf_sa
    :header-rows: 1
@@ -1536,7 +1540,7 @@ and the wiring is the capacitance that the pex check extracts.
      - pass, no violation
      - pass, 44 devices and 7 ports match
      - 384.85
-     - 157.31
+     - 158.32
 
 The run held only these three checks and is therefore no sign-off. It ended
 SIGNOFF PARTIAL, with lock, lef, spec, rebuilt, goals and faults not run. The
