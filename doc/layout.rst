@@ -113,8 +113,8 @@ over its units.
      - 1/0.15
      - 2/0.18
      - SAEB fell in 0.19 ns at ss, -40 C, against the 0.15 ns that the plan
-       asks. The longer channel keeps the off current of the wider device at
-       its old value.
+       asks, and falls in 0.11 ns at this size (Section 4.2). The longer
+       channel keeps the off current of the wider device at its old value.
    * - MISP
      - 2/0.35 hvt
      - 2/0.25 hvt
@@ -279,34 +279,35 @@ Section 1.3.
 ===========================
 
 The phases of the slower read at ss, 1.60 V and -40 C, the -10 mV read in
-which Q falls, were taken from the decision deck of that run with extra
-measures on the labelled and inner nets. The times are from SAE at half the
-supply to each net at half the supply, on the extracted netlist at the
-starting sizes of the two-half layout (project commit 675f46c), before the
-resizing of Section 5.
+which Q falls, are given in the table below. They were taken from the decision
+deck of that corner with extra measures on the labelled and inner nets, run in
+the deck's folder with ngspice as signoff runs it. Each time is from SAE at
+half the supply to the net at half the supply, on the extracted netlist. The
+starting sizes are those of project commit 675f46c and the drawn sizes those of
+project commit 82c3915 (Section 5).
 
-.. list-table:: Phases of the decision at ss, -40 C, starting sizes
+.. list-table:: Phases of the decision at ss, -40 C
    :header-rows: 1
    :widths: 40 30 30
 
    * - Net crossing half the supply
-     - Time from SAE, ns
-     - Phase, ns
+     - Starting sizes, ns from SAE
+     - Drawn sizes, ns from SAE
    * - SAEB falls
      - 0.19
-     - 0.19
+     - 0.11
    * - LA rises
      - 1.62
-     - 1.43
+     - 1.45
    * - HQ falls
      - 2.14
-     - 0.52
+     - 1.95
    * - HQB rises
      - 2.59
-     - 0.45
+     - 2.38
    * - Q falls
      - 2.78
-     - 0.20
+     - 2.57
 
 -------------------------------------------------------------------------------
 5 Sizing record
