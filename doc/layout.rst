@@ -489,3 +489,9 @@ time. The sign-off verdict was OPEN, with only the supply and array_read rows
 of the array bench failing, both on the pending list. The pair balance passed
 with a worst difference of 0.00%, and the own tests gave 376 passed, 0 failed.
 Every figure of Section 4.1 was the same in that run.
+
+The same script on a clean clone of project commit 33269e4, which changes only
+documents, pinned to 2 cores with taskset, ended in 1611 s of wall time and
+35.7 minutes of CPU time, with the same verdict and figures. The faults check
+took 1057 s of that run and the spec check 535 s, against the 60 minute limit
+of CI.
