@@ -58,7 +58,7 @@ signoff: layout netlist
 # Pair balance
 # ---------------------------------------------------------------------
 
-# The hold-latch nets, the NOR2 stack nodes and the buffer output are
+# The hold-latch nets, the NOR2 stack nodes and the buffer outputs are
 # drawn as point images too, so their couplings compare as images.
 MIRROR    := hq hqb nr ns q qb
 

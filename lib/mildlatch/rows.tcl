@@ -495,7 +495,6 @@ proc mildlatch::ColumnSearch {want lo hi xmin xmax taken axis2 rows} {
     foreach x [lsort -integer -unique $places] {
         lappend ordered [list [expr {abs($x - $want)}] $x]
     }
-    lassign $rows first last
     foreach entry [lsort -integer -index 0 [lsort -integer -index 1 $ordered]] {
         set x [lindex $entry 1]
         if {$lo ne "" && ($x < $lo || $x > $hi)} {
@@ -511,21 +510,29 @@ proc mildlatch::ColumnSearch {want lo hi xmin xmax taken axis2 rows} {
             }
             lappend candidates [expr {$axis2 - $x}]
         }
-        set clash 0
+        set clear 1
         foreach c $candidates {
-            foreach t $taken {
-                lassign $t tx tfirst tlast
-                if {abs($tx - $c) < $column_pitch
-                    && $first <= $tlast + 1 && $tfirst <= $last + 1} {
-                    set clash 1
-                }
-            }
+            set clear [expr {$clear && [mildlatch::ColumnClear $c $rows $taken]}]
         }
-        if {!$clash} {
+        if {$clear} {
             return $candidates
         }
     }
     return ""
+}
+
+# True when a column at x over the channels {first last} keeps the pitch
+# from every taken column whose channels come within one of its own.
+proc mildlatch::ColumnClear {x rows taken} {
+    variable column_pitch
+    lassign $rows first last
+    foreach t $taken {
+        lassign $t tx tfirst tlast
+        if {abs($tx - $x) < $column_pitch && $first <= $tlast + 1 && $tfirst <= $last + 1} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Column x positions (net -> list of x), tightest windows first.  With
@@ -552,7 +559,7 @@ proc mildlatch::RouteColumns {joined net_points regions xmin xmax options axis2 
     }
 
     foreach {a b} [expr {$axis2 ne "" ? $pairs : {}}] {
-        if {($a in $joined) != ($b in $joined)} {
+        if {($a in $joined) != ($b in $joined) || ($a in $reach) != ($b in $reach)} {
             error "mildlatch: mirror pair $a $b must both have columns and reach alike"
         }
     }
@@ -566,9 +573,6 @@ proc mildlatch::RouteColumns {joined net_points regions xmin xmax options axis2 
         if {$image ne $net} {
             if {$net ni $firsts} {
                 continue
-            }
-            if {($net in $reach) != ($image in $reach) || $image ni $joined} {
-                error "mildlatch: mirror pair $net $image must both have columns and reach alike"
             }
             set class 0
         } elseif {$axis2 ne "" && $net in $reach} {
@@ -592,16 +596,14 @@ proc mildlatch::RouteColumns {joined net_points regions xmin xmax options axis2 
         if {$net in $reach} {
             lset rows 0 -1
         }
-        lappend order [list $class $width $net $want $lo $hi $rows]
+        # The nets about the axis go first, so that one of them gets it.
+        set rank [dict get {1 0  0 1  2 2} $class]
+        lappend order [list $rank $width $class $net $want $lo $hi $rows]
     }
 
     set column_x [dict create]
-    # The nets about the axis go first, so that one of them gets it.
-    foreach entry [lsort -integer -command {apply {{a b} {
-        set ranks {1 0 0 1 2 2}
-        expr {[dict get $ranks [lindex $a 0]] - [dict get $ranks [lindex $b 0]]}
-    }}} [lsort -integer -index 1 $order]] {
-        lassign $entry class width net want lo hi rows
+    foreach entry [lsort -integer -index 0 [lsort -integer -index 1 $order]] {
+        lassign $entry rank width class net want lo hi rows
         set found ""
         switch -- $class {
             0 {
@@ -609,13 +611,9 @@ proc mildlatch::RouteColumns {joined net_points regions xmin xmax options axis2 
                                $lo $hi $xmin $xmax $taken $axis2 $rows]
             }
             1 {
-                if {$axis2 % 2 == 0} {
-                    set middle [expr {$axis2 / 2}]
-                    set found [mildlatch::ColumnSearch $middle [expr {$middle - 4}] \
-                                   [expr {$middle + 4}] $xmin $xmax $taken "" $rows]
-                    if {$found ne $middle} {
-                        set found ""
-                    }
+                set middle [expr {$axis2 / 2}]
+                if {$axis2 % 2 == 0 && [mildlatch::ColumnClear $middle $rows $taken]} {
+                    set found [list $middle]
                 }
                 if {$found eq ""} {
                     set found [mildlatch::ColumnSearch [expr {($axis2 - $column_pitch) / 2}] \
