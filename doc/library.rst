@@ -861,10 +861,10 @@ takes the names MI0_0 to MI0_5 from diffpair_rows.
    * - 1
      - 8 units, pfet_01v8_lvt and pfet_01v8_hvt
      - PMOS row. The latch PMOS M3 is drawn as two parallel units M3A and
-       M3B, pfet_01v8_lvt of 1 um over 0.35 um from DA to LA with gate LB.
-       Each PMOS of the NOR2 is drawn as two parallel units of 1.25 um over
-       0.15 um, MRP1A and MRP1B with gate LA and MRP2A and MRP2B with gate
-       HQB, which keeps the row low. The SAE inverter pull-up MISP and the
+       M3B, pfet_01v8_lvt of 1.5 um over 0.35 um from DA to LA with gate LB.
+       Each PMOS of the NOR2 is drawn as two parallel units, which keeps the
+       row low: MRP1A and MRP1B of 2 um over 0.15 um with gate LA, and MRP2A
+       and MRP2B of 1.25 um over 0.18 um with gate HQB. The SAE inverter pull-up MISP and the
        output buffer pull-up MBP end the row.
    * - 2
      - 9 units, nfet_01v8
@@ -890,7 +890,10 @@ the space between the n-well of the n ring and the tap of the p ring.
 
 The rows of the half cell extend from x = 0 to 10.32 um, with the centre line
 at 5.16 um, and the rings are given in the table below with their boxes in the
-coordinates of the block. Each box lies the ring margin outside the ends of the
+coordinates of the block. These positions were read from the layout that make
+layout draws at project commit 531883a. The resizing at commit 82c3915
+changed no row height or width, and the ring instances of the layout at
+commit 2b3313f have the outer edges that these boxes give. Each box lies the ring margin outside the ends of the
 rows and the band margin outside the bounds of the rows it encloses, and is
 rounded to the 0.005 um grid. The box of the n ring is symmetric about the
 centre of the latch, so one ring serves both halves.
