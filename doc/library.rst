@@ -892,8 +892,9 @@ The rows of the half cell extend from x = 0 to 10.32 um, with the centre line
 at 5.16 um, and the rings are given in the table below with their boxes in the
 coordinates of the block. These positions were read from the layout that make
 layout draws at project commit 531883a. The resizing at commit 82c3915
-changed no row height or width, and the ring instances of the layout at
-commit 2b3313f have the outer edges that these boxes give. Each box lies the ring margin outside the ends of the
+changed no row height or width. In the layout of commit 2b3313f the n ring
+instance spans -0.73 um to 11.05 um in x and -10.31 um to 10.31 um in y, its
+box of the table grown by the ring width and the n-well overhang. Each box lies the ring margin outside the ends of the
 rows and the band margin outside the bounds of the rows it encloses, and is
 rounded to the 0.005 um grid. The box of the n ring is symmetric about the
 centre of the latch, so one ring serves both halves.
