@@ -8,7 +8,7 @@ namespace eval mildlatch {
     variable library [file dirname [file normalize [info script]]]
 }
 
-foreach part {params devices rows guardring diffpair} {
+foreach part {params devices rows guardring diffpair mirror tile} {
     source [file join $mildlatch::library mildlatch $part.tcl]
 }
 

@@ -97,18 +97,7 @@ proc mildlatch::diffpair {name parameters} {
 
     # One well over both rows
     if {[dict get [mildlatch::device_limits $device] well] eq "n"} {
-        set well ""
-        foreach row [dict get $result rows] base [dict get $result row_y] {
-            foreach item $row {
-                set info [dict get $item info]
-                lassign [dict get $info bbox] bx1 by1 bx2 by2
-                set oy [expr {$base - [lindex [dict get $info diff] 1]}]
-                set box [list [expr {[dict get $item ox] + $bx1}] [expr {$oy + $by1}] \
-                              [expr {[dict get $item ox] + $bx2}] [expr {$oy + $by2}]]
-                set well [expr {$well eq "" ? $box : [mildlatch::bbox_union $well $box]}]
-            }
-        }
-        mildlatch::rect nwell {*}$well
+        mildlatch::rect nwell {*}[mildlatch::units_bbox $result]
     }
 
     # Ports in a fixed order
@@ -132,6 +121,22 @@ proc mildlatch::diffpair {name parameters} {
         load $parent
     }
     return $name
+}
+
+# Bounding box of every unit placed by route_rows, in internal units.
+proc mildlatch::units_bbox {result} {
+    set bbox ""
+    foreach row [dict get $result rows] base [dict get $result row_y] {
+        foreach item $row {
+            set info [dict get $item info]
+            lassign [dict get $info bbox] bx1 by1 bx2 by2
+            set oy [expr {$base - [lindex [dict get $info diff] 1]}]
+            set box [list [expr {[dict get $item ox] + $bx1}] [expr {$oy + $by1}] \
+                          [expr {[dict get $item ox] + $bx2}] [expr {$oy + $by2}]]
+            set bbox [expr {$bbox eq "" ? $box : [mildlatch::bbox_union $bbox $box]}]
+        }
+    }
+    return $bbox
 }
 
 # Bounding box of a cell in internal units.

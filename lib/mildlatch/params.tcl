@@ -25,6 +25,9 @@ namespace eval mildlatch {
     variable ring_inside       1.0
     variable ring_width_min    0.43
     variable ring_width_max    5
+    variable ratio_maximum     16
+    variable tile_maximum      64
+    variable tile_mirrors      {none x y xy}
 }
 
 # ---------------------------------------------------------------------
@@ -370,6 +373,155 @@ proc mildlatch::guardring_check {parameters} {
         Fail guardring "contacts must be li or met1, got [Given $contacts]"
     }
     return $result
+}
+
+# ---------------------------------------------------------------------
+# Current mirror
+# ---------------------------------------------------------------------
+
+proc mildlatch::mirror_defaults {} {
+    dict create \
+        device   sky130_fd_pr__nfet_01v8 \
+        w        1 \
+        l        0.5 \
+        ratio    1 \
+        dummies  1 \
+        kit      sky130A
+}
+
+proc mildlatch::mirror_check {parameters} {
+    variable gate_maximum
+
+    set result [Merge mirror [mirror_defaults] $parameters]
+    kit_check [dict get $result kit] mirror
+
+    set device [DeviceName mirror [dict get $result device]]
+    dict set result device $device
+    set limits [device_limits $device mirror]
+
+    set note " for $device"
+    CheckMeasure mirror w [dict get $result w] \
+            [dict get $limits wmin] $gate_maximum $note
+    CheckMeasure mirror l [dict get $result l] \
+            [dict get $limits lmin] $gate_maximum $note
+
+    CheckRatio   mirror [dict get $result ratio]
+    CheckDummies mirror [dict get $result dummies]
+    return $result
+}
+
+proc mildlatch::CheckRatio {primitive ratio} {
+    variable ratio_maximum
+    if {![IsInteger $ratio] || $ratio < 1 || $ratio > $ratio_maximum} {
+        Fail $primitive "ratio must be an integer from 1 to\
+                $ratio_maximum, got [Given $ratio]"
+    }
+    return $ratio
+}
+
+# The reference R stands in the middle and the output units O are placed
+# alternately left and right of it, the first on the left.
+proc mildlatch::mirror_pattern {ratio} {
+    CheckRatio mirror $ratio
+    set left  [expr {($ratio + 1) / 2}]
+    set right [expr {$ratio / 2}]
+    return "[string repeat O $left]R[string repeat O $right]"
+}
+
+# ---------------------------------------------------------------------
+# Tile
+# ---------------------------------------------------------------------
+
+proc mildlatch::tile_defaults {} {
+    dict create \
+        cell     "" \
+        rows     1 \
+        columns  2 \
+        mirror   none \
+        pitch    {} \
+        names    {%p[%i]} \
+        common   {} \
+        kit      sky130A
+}
+
+proc mildlatch::CheckCount {primitive name value} {
+    variable tile_maximum
+    if {![IsInteger $value] || $value < 1 || $value > $tile_maximum} {
+        Fail $primitive "$name must be an integer from 1 to $tile_maximum,\
+                got [Given $value]"
+    }
+    return $value
+}
+
+# The cell itself is looked up by mildlatch::tile, which needs Magic; this
+# check only refuses a name that no Magic cell can have.
+proc mildlatch::tile_check {parameters} {
+    variable tile_mirrors
+
+    set result [Merge tile [tile_defaults] $parameters]
+    kit_check [dict get $result kit] tile
+
+    set cell [dict get $result cell]
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
+        Fail tile "cell must name a drawn cell, got [Given $cell]"
+    }
+
+    CheckCount tile rows    [dict get $result rows]
+    CheckCount tile columns [dict get $result columns]
+
+    set mirror [dict get $result mirror]
+    if {$mirror ni $tile_mirrors} {
+        Fail tile "mirror must be one of [join $tile_mirrors {, }],\
+                got [Given $mirror]"
+    }
+
+    # Pitch
+    set pitch [dict get $result pitch]
+    if {![string is list $pitch] || [llength $pitch] ni {0 2}} {
+        Fail tile "pitch must be empty or two numbers in um, got {$pitch}"
+    }
+    foreach value $pitch axis {x y} {
+        if {$pitch eq ""} {
+            break
+        }
+        CheckMeasure tile "pitch $axis" $value 0 1000
+    }
+
+    # Pin names
+    set names [dict get $result names]
+    if {[string first %p $names] < 0} {
+        Fail tile "names must hold %p for the port name, got [Given $names]"
+    }
+    set rest [string map {%p "" %i "" %r "" %c ""} $names]
+    if {[string first % $rest] >= 0} {
+        Fail tile "names may hold only %p, %i, %r and %c, got [Given $names]"
+    }
+    if {![string match *%i* $names]
+            && !([string match *%r* $names] && [string match *%c* $names])} {
+        Fail tile "names must hold %i, or %r and %c, got [Given $names]"
+    }
+    if {![regexp {^[A-Za-z0-9_%\[\]]+$} $names]} {
+        Fail tile "names must be letters, digits, _, \[, \] and\
+                the % fields, got [Given $names]"
+    }
+
+    set common [dict get $result common]
+    if {![string is list $common]} {
+        Fail tile "common must be a list of port names, got {$common}"
+    }
+    return $result
+}
+
+proc mildlatch::tile_name {names port index row column} {
+    string map [list %p $port %i $index %r $row %c $column] $names
+}
+
+# Orientation of the tile instance in a row and column: h turns x to -x,
+# v turns y to -y, and 180 does both.
+proc mildlatch::tile_orientation {mirror row column} {
+    set flip_x [expr {$mirror in {x xy} && $column % 2 == 1}]
+    set flip_y [expr {$mirror in {y xy} && $row % 2 == 1}]
+    lindex {0 h v 180} [expr {$flip_x + 2 * $flip_y}]
 }
 
 # ---------------------------------------------------------------------

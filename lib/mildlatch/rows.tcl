@@ -1057,10 +1057,11 @@ proc mildlatch::top_label {name site} {
 }
 
 # Places a subcell with its origin at (x, y) under an instance name,
-# turned by orientation (0, 90, 180 or 270 degrees) about that origin.
+# turned by orientation (0, 90, 180 or 270 degrees) about that origin,
+# or flipped by h (x to -x) or v (y to -y).
 proc mildlatch::place {cell instance x y {orientation 0}} {
-    if {$orientation ni {0 90 180 270}} {
-        error "mildlatch: orientation must be 0, 90, 180 or 270, got $orientation"
+    if {$orientation ni {0 90 180 270 h v}} {
+        error "mildlatch: orientation must be 0, 90, 180, 270, h or v, got $orientation"
     }
     box values $x $y $x $y
     set made [getcell $cell child 0 0 $orientation]
