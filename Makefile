@@ -9,7 +9,8 @@ endif
 MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS     := puf_sa prim_diffpair prim_diffpair_rows2 prim_guardring
+CELLS     := puf_sa puf_sa_bank prim_diffpair prim_diffpair_rows2 prim_guardring \
+             prim_mirror prim_mirror_ratio4 prim_tile_1x2 prim_tile_2x4
 LIBRARY   := lib/mildlatch.tcl $(wildcard lib/mildlatch/*.tcl) layout/build.tcl
 
 GDS       := $(CELLS:%=build/gds/%.gds)
@@ -39,12 +40,19 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY)
 netlist: $(NETLISTS)
 
 build/gds/prim_diffpair_rows2.gds: layout/prim_diffpair.tcl
+build/gds/prim_mirror_ratio4.gds:  layout/prim_mirror.tcl
+build/gds/prim_tile_2x4.gds:       layout/prim_tile_1x2.tcl
+build/gds/puf_sa_bank.gds:         build/gds/puf_sa.gds
 
 build/netlist/puf_sa.spice: xschem/puf_sa.sch xschem/netlist.sh
 	xschem/netlist.sh $< $@
 
-build/netlist/%.spice: xschem/primitives/%.sch $(wildcard xschem/primitives/diffpair*.sch) \
-                       xschem/primitives/guardring.sch xschem/netlist.sh
+build/netlist/puf_sa_bank.spice: xschem/puf_sa_bank.sch xschem/puf_sa.sch xschem/puf_sa.sym \
+                                 xschem/netlist.sh
+	xschem/netlist.sh $< $@
+
+build/netlist/%.spice: xschem/primitives/%.sch $(wildcard xschem/primitives/*.sch) \
+                       $(wildcard xschem/primitives/*.sym) xschem/netlist.sh
 	xschem/netlist.sh $< $@
 
 # ---------------------------------------------------------------------

@@ -1,0 +1,127 @@
+# ---------------------------------------------------------------------
+# puf_sa_bank.tcl    Sixteen puf_sa columns sharing their rings
+# ---------------------------------------------------------------------
+
+# ---------------------------------------------------------------------
+# Settings
+# ---------------------------------------------------------------------
+
+set columns       16
+set source        [file join build gds puf_sa.gds]
+
+# Control straps on metal5, in um from the centre line of puf_sa.  The
+# via sizes are the drawn contact sizes of the kit's Magic rules, which
+# include the metal enclosure of the cut.
+set strap_sae     14.0
+set strap_rst     10.6
+set strap_half    0.80
+set via4_half     0.59
+set via3_half     0.16
+set via3_grow     0.03
+set rst_shift     0.38
+
+# ---------------------------------------------------------------------
+# Column cell
+# ---------------------------------------------------------------------
+
+# puf_sa comes from its own GDS, so the bank holds the very cell that
+# was signed off alone.
+if {![file exists $source]} {
+    error "puf_sa_bank: no $source; build puf_sa first"
+}
+gds read $source
+if {[lsearch -exact [cellname list allcells] puf_sa] < 0} {
+    error "puf_sa_bank: $source holds no cell puf_sa"
+}
+
+# Neighbours share the vertical sides of the n and p rings.  The VDD
+# port is the bottom side of the n ring, so its length less its width
+# is the distance between the centre lines of the two vertical sides.
+set ports [mildlatch::cell_ports puf_sa]
+set vdd [lsearch -inline -index 0 $ports VDD]
+if {$vdd eq ""} {
+    error "puf_sa_bank: puf_sa has no VDD port"
+}
+lassign $vdd - - - x1 y1 x2 y2
+set pitch_x [mildlatch::um [expr {($x2 - $x1) - ($y2 - $y1)}]]
+lassign [mildlatch::cell_bbox puf_sa] cx1 cy1 cx2 cy2
+set pitch_y [mildlatch::um [expr {$cy2 - $cy1}]]
+
+# ---------------------------------------------------------------------
+# Columns
+# ---------------------------------------------------------------------
+
+load puf_sa_bank
+units internal
+
+set row [mildlatch::tile puf_sa_bank_row [dict create cell puf_sa rows 1 columns $columns \
+    pitch [list $pitch_x $pitch_y] common {RST SAE VDD VSS}]]
+mildlatch::place $row row 0 0
+lassign [mildlatch::cell_bbox $row] bank_x1 bank_y1 bank_x2 bank_y2
+
+# ---------------------------------------------------------------------
+# Control straps
+# ---------------------------------------------------------------------
+
+# Each column meets a strap through a via3 on its metal3 column and a
+# via4 on a metal4 pad.  A second strap at the point image of the first
+# loads the turned half of every column alike, which keeps the pair
+# wiring of puf_sa balanced.
+proc strap_via {column_site y shift} {
+    global via4_half via3_half via3_grow
+    lassign $column_site layer x1 y1 x2 y2
+    set x  [expr {($x1 + $x2) / 2}]
+    set xp [expr {$x + [mildlatch::iu $shift]}]
+    set v4 [mildlatch::iu $via4_half]
+    set v3 [mildlatch::iu $via3_half]
+    set g3 [expr {$v3 + [mildlatch::iu $via3_grow]}]
+    mildlatch::rect via3   [expr {$x - $v3}] [expr {$y - $v3}] [expr {$x + $v3}] [expr {$y + $v3}]
+    mildlatch::rect metal4 [expr {min($x - $g3, $xp - $v4)}] [expr {$y - $v4}] \
+                           [expr {max($x + $g3, $xp + $v4)}] [expr {$y + $v4}]
+    mildlatch::rect via4   [expr {$xp - $v4}] [expr {$y - $v4}] [expr {$xp + $v4}] [expr {$y + $v4}]
+}
+
+# Point image about the centre of a column's bounding box
+proc image_site {site centre_x} {
+    lassign $site layer x1 y1 x2 y2
+    list $layer [expr {2 * $centre_x - $x2}] [expr {-$y2}] [expr {2 * $centre_x - $x1}] [expr {-$y1}]
+}
+
+set half [mildlatch::iu $strap_half]
+set places [dict get $mildlatch::tile_places $row]
+set strap_sites {}
+foreach {net height shift} [list SAE $strap_sae 0 RST $strap_rst $rst_shift] {
+    set y [mildlatch::iu $height]
+    foreach site [mildlatch::port_sites $row $net] place $places {
+        lassign $place index - - ox oy
+        if {[lindex $site 0] ne "metal3"} {
+            error "puf_sa_bank: $net of column $index is not on metal3"
+        }
+        set centre [expr {$ox + ($cx1 + $cx2) / 2}]
+        strap_via $site [expr {$oy + $y}] $shift
+        strap_via [image_site $site $centre] [expr {$oy - $y}] [expr {-$shift}]
+    }
+    foreach y_strap [list [expr {$oy + $y}] [expr {$oy - $y}]] {
+        mildlatch::rect metal5 $bank_x1 [expr {$y_strap - $half}] $bank_x2 [expr {$y_strap + $half}]
+    }
+    set y_top [expr {$oy + $y}]
+    dict set strap_sites $net [list metal5 $bank_x1 [expr {$y_top - $half}] \
+                                   $bank_x2 [expr {$y_top + $half}]]
+}
+
+# ---------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------
+
+set index 1
+foreach pin [mildlatch::ports_of $row] {
+    if {[dict exists $strap_sites $pin]} {
+        set site [dict get $strap_sites $pin]
+    } else {
+        set site [lindex [mildlatch::port_sites $row $pin] 0]
+    }
+    mildlatch::top_port $pin $site $index
+    incr index
+}
+
+mildlatch::write_cell puf_sa_bank [file join build gds]
