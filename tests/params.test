@@ -562,4 +562,418 @@ test bbox-union-inverted-b {a second box inverted in y alone fails} -body {
     refusal {mildlatch::bbox_union {0 0 1 1} {0 5 5 0}}
 } -result {MILDLATCH PARAM | bbox_union: box b is inverted, got {0 5 5 0}}
 
+# ---------------------------------------------------------------------
+# Current mirror parameters
+# ---------------------------------------------------------------------
+
+test mirror-defaults {the defaults are a complete dict} -body {
+    mildlatch::mirror_defaults
+} -result {device sky130_fd_pr__nfet_01v8 w 1 l 0.5 ratio 1 dummies 1 kit sky130A}
+
+test mirror-check-empty {no parameters give the defaults} -body {
+    mildlatch::mirror_check {}
+} -result {device sky130_fd_pr__nfet_01v8 w 1 l 0.5 ratio 1 dummies 1 kit sky130A}
+
+test mirror-check-merge {given parameters replace the defaults} -body {
+    mildlatch::mirror_check {device pfet_01v8_hvt w 2 l 0.3 ratio 5 dummies 3}
+} -result {device sky130_fd_pr__pfet_01v8_hvt w 2 l 0.3 ratio 5 dummies 3 kit sky130A}
+
+test mirror-check-short-devices {each short device name is expanded} -body {
+    lmap device {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt pfet_01v8_hvt} {
+        dict get [mildlatch::mirror_check [list device $device l 0.35]] device
+    }
+} -result {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt\
+        sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt\
+        sky130_fd_pr__pfet_01v8_hvt}
+
+test mirror-check-unknown-device {an unsupported device fails} -body {
+    refusal {mildlatch::mirror_check {device nmos}}
+} -result {MILDLATCH PARAM | mirror: unknown device, got nmos}
+
+test mirror-check-wrong-kit {a wrong kit fails} -body {
+    refusal {mildlatch::mirror_check {kit nokit}}
+} -result {MILDLATCH PARAM | mirror: kit must be sky130A, got nokit}
+
+test mirror-check-unknown-key {an unknown parameter fails} -body {
+    refusal {mildlatch::mirror_check {colour red}}
+} -result {MILDLATCH PARAM | mirror: colour is not a known parameter,\
+        got colour red}
+
+test mirror-check-odd-list {a name without a value fails} -body {
+    refusal {mildlatch::mirror_check {ratio}}
+} -result {MILDLATCH PARAM | mirror: parameters must be name and value\
+        pairs, got {ratio}}
+
+test mirror-check-broken-list {text that is not a list fails} -body {
+    refusal {mildlatch::mirror_check "ratio \{2"}
+} -result "MILDLATCH PARAM | mirror: parameters must be name and value\
+        pairs, got {ratio \{2}"
+
+test mirror-ratio-limits {ratio 1 and ratio 16 pass} -body {
+    list [dict get [mildlatch::mirror_check {ratio 1}] ratio] \
+         [dict get [mildlatch::mirror_check {ratio 16}] ratio]
+} -result {1 16}
+
+test mirror-ratio-zero {ratio 0 fails} -body {
+    refusal {mildlatch::mirror_check {ratio 0}}
+} -result {MILDLATCH PARAM | mirror: ratio must be an integer from 1 to 16,\
+        got 0}
+
+test mirror-ratio-seventeen {ratio 17 fails} -body {
+    refusal {mildlatch::mirror_check {ratio 17}}
+} -result {MILDLATCH PARAM | mirror: ratio must be an integer from 1 to 16,\
+        got 17}
+
+test mirror-ratio-negative {ratio -1 fails} -body {
+    refusal {mildlatch::mirror_check {ratio -1}}
+} -result {MILDLATCH PARAM | mirror: ratio must be an integer from 1 to 16,\
+        got -1}
+
+test mirror-ratio-fraction {a fractional ratio fails} -body {
+    refusal {mildlatch::mirror_check {ratio 2.0}}
+} -result {MILDLATCH PARAM | mirror: ratio must be an integer from 1 to 16,\
+        got 2.0}
+
+test mirror-ratio-octal {octal-looking ratio is refused, not read as 8} -body {
+    refusal {mildlatch::mirror_check {ratio 010}}
+} -result {MILDLATCH PARAM | mirror: ratio must be an integer from 1 to 16,\
+        got 010}
+
+test mirror-ratio-garbled {a ratio that is not a number fails} -body {
+    refusal {mildlatch::mirror_check {ratio two}}
+} -result {MILDLATCH PARAM | mirror: ratio must be an integer from 1 to 16,\
+        got two}
+
+test mirror-ratio-empty {an empty ratio fails} -body {
+    refusal {mildlatch::mirror_check {ratio {}}}
+} -result {MILDLATCH PARAM | mirror: ratio must be an integer from 1 to 16,\
+        got ""}
+
+test check-ratio-own-name {CheckRatio names the primitive it is given} -body {
+    list [mildlatch::CheckRatio probe 8] [refusal {mildlatch::CheckRatio probe 17}]
+} -result {8 {MILDLATCH PARAM | probe: ratio must be an integer from 1 to 16,\
+        got 17}}
+
+test mirror-dummies-range {zero and four dummies pass} -body {
+    list [dict get [mildlatch::mirror_check {dummies 0}] dummies] \
+         [dict get [mildlatch::mirror_check {dummies 4}] dummies]
+} -result {0 4}
+
+test mirror-dummies-five {five dummies fail} -body {
+    refusal {mildlatch::mirror_check {dummies 5}}
+} -result {MILDLATCH PARAM | mirror: dummies must be an integer\
+        from 0 to 4, got 5}
+
+test mirror-dummies-negative {minus one dummy fails} -body {
+    refusal {mildlatch::mirror_check {dummies -1}}
+} -result {MILDLATCH PARAM | mirror: dummies must be an integer\
+        from 0 to 4, got -1}
+
+test mirror-w-minimum {w at 0.42 um passes and 0.415 um fails} -body {
+    list [dict get [mildlatch::mirror_check {w 0.42}] w] \
+         [refusal {mildlatch::mirror_check {w 0.415}}]
+} -result {0.42 {MILDLATCH PARAM | mirror: w must be at least 0.42 um\
+        for sky130_fd_pr__nfet_01v8, got 0.415}}
+
+test mirror-w-above-maximum {w one grid step above 100 um fails} -body {
+    refusal {mildlatch::mirror_check {w 100.005}}
+} -result {MILDLATCH PARAM | mirror: w must be at most 100 um, got 100.005}
+
+test mirror-w-negative {a negative w fails} -body {
+    refusal {mildlatch::mirror_check {w -1}}
+} -result {MILDLATCH PARAM | mirror: w must be above zero, got -1}
+
+test mirror-w-zero {a zero w fails} -body {
+    refusal {mildlatch::mirror_check {w 0}}
+} -result {MILDLATCH PARAM | mirror: w must be above zero, got 0}
+
+test mirror-w-off-grid {w between grid points fails} -body {
+    refusal {mildlatch::mirror_check {w 1.0025}}
+} -result {MILDLATCH PARAM | mirror: w must lie on the 0.005 um grid,\
+        got 1.0025}
+
+test mirror-w-garbled {w that is not a number fails} -body {
+    refusal {mildlatch::mirror_check {w abc}}
+} -result {MILDLATCH PARAM | mirror: w must be a number in um, got abc}
+
+test mirror-l-minimum {l at the minimum of the nfet and of the lvt pfet passes} -body {
+    list [dict get [mildlatch::mirror_check {l 0.15}] l] \
+         [dict get [mildlatch::mirror_check {device pfet_01v8_lvt l 0.35}] l]
+} -result {0.15 0.35}
+
+test mirror-l-below-lvt-minimum {l 0.345 fails for the lvt pfet} -body {
+    refusal {mildlatch::mirror_check {device pfet_01v8_lvt l 0.345}}
+} -result {MILDLATCH PARAM | mirror: l must be at least 0.35 um\
+        for sky130_fd_pr__pfet_01v8_lvt, got 0.345}
+
+test mirror-l-off-grid {l between grid points fails} -body {
+    refusal {mildlatch::mirror_check {l 0.1525}}
+} -result {MILDLATCH PARAM | mirror: l must lie on the 0.005 um grid,\
+        got 0.1525}
+
+# ---------------------------------------------------------------------
+# Current mirror pattern
+# ---------------------------------------------------------------------
+
+# Row built by placing the outputs one at a time, the odd ones left of
+# the row and the even ones right of it.
+proc alternate_row {ratio} {
+    set row R
+    for {set output 1} {$output <= $ratio} {incr output} {
+        if {$output % 2 == 1} {
+            set row O$row
+        } else {
+            set row ${row}O
+        }
+    }
+    return $row
+}
+
+foreach {ratio pattern} {
+    1   OR
+    2   ORO
+    3   OORO
+    4   OOROO
+    5   OOOROO
+    6   OOOROOO
+    16  OOOOOOOOROOOOOOOO
+} {
+    test mirror-pattern-$ratio "ratio $ratio gives $pattern" -body {
+        mildlatch::mirror_pattern $ratio
+    } -result $pattern
+}
+
+test mirror-pattern-alternate {every ratio places its outputs alternately about R} -body {
+    set differ {}
+    for {set ratio 1} {$ratio <= 16} {incr ratio} {
+        if {[mildlatch::mirror_pattern $ratio] ne [alternate_row $ratio]} {
+            lappend differ $ratio
+        }
+    }
+    set differ
+} -result {}
+
+test mirror-pattern-zero {ratio 0 has no pattern} -body {
+    refusal {mildlatch::mirror_pattern 0}
+} -result {MILDLATCH PARAM | mirror: ratio must be an integer from 1 to 16,\
+        got 0}
+
+test mirror-pattern-seventeen {ratio 17 has no pattern} -body {
+    refusal {mildlatch::mirror_pattern 17}
+} -result {MILDLATCH PARAM | mirror: ratio must be an integer from 1 to 16,\
+        got 17}
+
+# ---------------------------------------------------------------------
+# Tile parameters
+# ---------------------------------------------------------------------
+
+test tile-defaults {the defaults are a complete dict} -body {
+    mildlatch::tile_defaults
+} -result {cell {} rows 1 columns 2 mirror none pitch {} names {%p[%i]}\
+        common {} kit sky130A}
+
+test tile-check-no-cell {the defaults alone name no cell and fail} -body {
+    refusal {mildlatch::tile_check {}}
+} -result {MILDLATCH PARAM | tile: cell must name a drawn cell, got ""}
+
+test tile-check-cell-only {a cell name alone takes the other defaults} -body {
+    mildlatch::tile_check {cell unit}
+} -result {cell unit rows 1 columns 2 mirror none pitch {} names {%p[%i]}\
+        common {} kit sky130A}
+
+test tile-check-merge {given parameters replace the defaults} -body {
+    mildlatch::tile_check {cell unit rows 3 columns 4 mirror xy pitch {2.5 3.1}
+                           names T_%p%r_%c common SUB}
+} -result {cell unit rows 3 columns 4 mirror xy pitch {2.5 3.1}\
+        names T_%p%r_%c common SUB kit sky130A}
+
+foreach {name cell} {
+    digit    1unit
+    dash     unit-a
+    bracket  {unit[0]}
+} {
+    test tile-check-cell-$name "a cell name that Magic cannot hold ($cell) fails" -body {
+        refusal [list mildlatch::tile_check [list cell $cell]]
+    } -result "MILDLATCH PARAM | tile: cell must name a drawn cell, got $cell"
+}
+
+test tile-check-wrong-kit {a wrong kit fails} -body {
+    refusal {mildlatch::tile_check {cell unit kit nokit}}
+} -result {MILDLATCH PARAM | tile: kit must be sky130A, got nokit}
+
+test tile-check-unknown-key {an unknown parameter fails} -body {
+    refusal {mildlatch::tile_check {cell unit colour red}}
+} -result {MILDLATCH PARAM | tile: colour is not a known parameter,\
+        got colour red}
+
+test tile-check-odd-list {a name without a value fails} -body {
+    refusal {mildlatch::tile_check {cell}}
+} -result {MILDLATCH PARAM | tile: parameters must be name and value\
+        pairs, got {cell}}
+
+test tile-check-broken-list {text that is not a list fails} -body {
+    refusal {mildlatch::tile_check "cell \{unit"}
+} -result "MILDLATCH PARAM | tile: parameters must be name and value\
+        pairs, got {cell \{unit}"
+
+test tile-rows-limits {rows 1 and rows 64 pass} -body {
+    list [dict get [mildlatch::tile_check {cell unit rows 1}] rows] \
+         [dict get [mildlatch::tile_check {cell unit rows 64}] rows]
+} -result {1 64}
+
+test tile-rows-zero {rows 0 fails} -body {
+    refusal {mildlatch::tile_check {cell unit rows 0}}
+} -result {MILDLATCH PARAM | tile: rows must be an integer from 1 to 64,\
+        got 0}
+
+test tile-rows-sixty-five {rows 65 fails} -body {
+    refusal {mildlatch::tile_check {cell unit rows 65}}
+} -result {MILDLATCH PARAM | tile: rows must be an integer from 1 to 64,\
+        got 65}
+
+test tile-rows-fraction {a fractional row count fails} -body {
+    refusal {mildlatch::tile_check {cell unit rows 2.0}}
+} -result {MILDLATCH PARAM | tile: rows must be an integer from 1 to 64,\
+        got 2.0}
+
+test tile-rows-empty {an empty row count fails} -body {
+    refusal {mildlatch::tile_check {cell unit rows {}}}
+} -result {MILDLATCH PARAM | tile: rows must be an integer from 1 to 64,\
+        got ""}
+
+test tile-columns-limits {columns 1 and columns 64 pass} -body {
+    list [dict get [mildlatch::tile_check {cell unit columns 1}] columns] \
+         [dict get [mildlatch::tile_check {cell unit columns 64}] columns]
+} -result {1 64}
+
+test tile-columns-zero {columns 0 fails} -body {
+    refusal {mildlatch::tile_check {cell unit columns 0}}
+} -result {MILDLATCH PARAM | tile: columns must be an integer from 1 to 64,\
+        got 0}
+
+test tile-columns-sixty-five {columns 65 fails} -body {
+    refusal {mildlatch::tile_check {cell unit columns 65}}
+} -result {MILDLATCH PARAM | tile: columns must be an integer from 1 to 64,\
+        got 65}
+
+test tile-columns-garbled {a column count that is not a number fails} -body {
+    refusal {mildlatch::tile_check {cell unit columns four}}
+} -result {MILDLATCH PARAM | tile: columns must be an integer from 1 to 64,\
+        got four}
+
+test check-count-own-name {CheckCount names the primitive and the count} -body {
+    list [mildlatch::CheckCount probe columns 7] \
+         [refusal {mildlatch::CheckCount probe columns 65}]
+} -result {7 {MILDLATCH PARAM | probe: columns must be an integer from 1 to 64,\
+        got 65}}
+
+test tile-mirror-values {none, x, y and xy pass} -body {
+    lmap mirror {none x y xy} {
+        dict get [mildlatch::tile_check [list cell unit mirror $mirror]] mirror
+    }
+} -result {none x y xy}
+
+foreach {name mirror shown} {
+    q      q   q
+    upper  X   X
+    empty  {}  {""}
+} {
+    test tile-mirror-$name "mirror $shown fails" -body {
+        refusal [list mildlatch::tile_check [list cell unit mirror $mirror]]
+    } -result "MILDLATCH PARAM | tile: mirror must be one of none, x, y, xy,\
+            got $shown"
+}
+
+test tile-pitch-accepted {an empty pitch and pitches on the grid pass} -body {
+    lmap pitch {{} {2.5 3.1} {0.005 1000}} {
+        dict get [mildlatch::tile_check [list cell unit pitch $pitch]] pitch
+    }
+} -result {{} {2.5 3.1} {0.005 1000}}
+
+foreach {name pitch message} {
+    negative-x  {-1 2}        {pitch x must be above zero, got -1}
+    negative-y  {2 -1}        {pitch y must be above zero, got -1}
+    zero-x      {0 2}         {pitch x must be above zero, got 0}
+    zero-y      {2 0}         {pitch y must be above zero, got 0}
+    off-grid    {2 3.0025}    {pitch y must lie on the 0.005 um grid, got 3.0025}
+    too-large   {1000.005 1}  {pitch x must be at most 1000 um, got 1000.005}
+    one-value   {2}           {pitch must be empty or two numbers in um, got {2}}
+    three       {2 3 4}       {pitch must be empty or two numbers in um, got {2 3 4}}
+    words       {a b}         {pitch x must be a number in um, got a}
+    garbled     "2 \{3"       "pitch must be empty or two numbers in um, got {2 \{3}"
+} {
+    test tile-pitch-$name "pitch {$pitch} fails" -body {
+        refusal [list mildlatch::tile_check [list cell unit pitch $pitch]]
+    } -result "MILDLATCH PARAM | tile: $message"
+}
+
+test tile-names-accepted {patterns with an index, a row and column or a prefix pass} -body {
+    lmap names {%p[%i] %p_%r_%c T_%p%i %c_%p_%r} {
+        dict get [mildlatch::tile_check [list cell unit names $names]] names
+    }
+} -result {{%p[%i]} %p_%r_%c T_%p%i %c_%p_%r}
+
+foreach {name names message} {
+    no-port      pin%i     {names must hold %p for the port name, got pin%i}
+    no-index     %p        {names must hold %i, or %r and %c, got %p}
+    row-only     %p_%r     {names must hold %i, or %r and %c, got %p_%r}
+    unknown      %p%i%q    {names may hold only %p, %i, %r and %c, got %p%i%q}
+    lone-sign    %p%i%     {names may hold only %p, %i, %r and %c, got %p%i%}
+    dash         %p-%i     {names must be letters, digits, _, [, ] and the % fields, got %p-%i}
+    empty        {}        {names must hold %p for the port name, got ""}
+} {
+    test tile-names-$name "names $names fail" -body {
+        refusal [list mildlatch::tile_check [list cell unit names $names]]
+    } -result "MILDLATCH PARAM | tile: $message"
+}
+
+test tile-check-common-list {a list of common ports passes} -body {
+    dict get [mildlatch::tile_check {cell unit common {SUB D}}] common
+} -result {SUB D}
+
+test tile-check-common-garbled {common ports that are not a list fail} -body {
+    refusal {mildlatch::tile_check [list cell unit common "SUB \{"]}
+} -result "MILDLATCH PARAM | tile: common must be a list of port names,\
+        got {SUB \{}"
+
+# ---------------------------------------------------------------------
+# Tile orientation and pin names
+# ---------------------------------------------------------------------
+
+# Rows 0 to 3 by columns 0 to 3 hold both parities of each.
+proc orientation_grid {mirror} {
+    lmap row {0 1 2 3} {
+        lmap column {0 1 2 3} {mildlatch::tile_orientation $mirror $row $column}
+    }
+}
+
+foreach {mirror grid} {
+    none  {{0 0 0 0}  {0 0 0 0}      {0 0 0 0}  {0 0 0 0}}
+    x     {{0 h 0 h}  {0 h 0 h}      {0 h 0 h}  {0 h 0 h}}
+    y     {{0 0 0 0}  {v v v v}      {0 0 0 0}  {v v v v}}
+    xy    {{0 h 0 h}  {v 180 v 180}  {0 h 0 h}  {v 180 v 180}}
+} {
+    test orientation-mirror-$mirror "mirror $mirror turns odd columns and rows by its axes" -body {
+        orientation_grid $mirror
+    } -result [lmap row $grid {list {*}$row}]
+}
+
+foreach {name names index row column pin} {
+    index      {%p[%i]}       5   1   2   {D[5]}
+    large      {%p[%i]}       63  7   7   {D[63]}
+    row-column %p_%r_%c       5   1   2   D_1_2
+    prefix     T_%p%i         5   1   2   T_D5
+    all        %p_%i_%r_%c    5   1   2   D_5_1_2
+    repeated   %p%i_%i        5   1   2   D5_5
+    column     %c_%p_%r       5   1   2   2_D_1
+} {
+    test pin-name-$name "names $names give $pin for index $index at row $row column $column" -body {
+        mildlatch::tile_name $names D $index $row $column
+    } -result $pin
+}
+
+test pin-name-joined {%r%c joined gives one name for row 1 column 11 and row 11 column 1} -body {
+    list [mildlatch::tile_name %p%r%c D 23 1 11] [mildlatch::tile_name %p%r%c D 133 11 1]
+} -result {D111 D111}
+
 cleanupTests
