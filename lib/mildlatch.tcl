@@ -16,4 +16,5 @@ foreach part {params devices rows guardring diffpair mirror tile} {
 if {[info commands box] ne ""} {
     units internal
     snap internal
+    set mildlatch::lambda_units [expr {[lindex [tech lambda] 1] / [lindex [tech lambda] 0]}]
 }

@@ -5,8 +5,9 @@
 package provide mildlatch::devices 1.0
 
 namespace eval mildlatch {
-    variable unit_cache [dict create]
-    variable scratch    ""
+    variable unit_cache    [dict create]
+    variable scratch       ""
+    variable lambda_units  2
 }
 
 # ---------------------------------------------------------------------
@@ -30,6 +31,15 @@ proc mildlatch::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Makes a new empty cell the edit cell.  The cell is created before it
+# is loaded, because load alone would read a stale NAME.mag from Magic's
+# search path into it.
+proc mildlatch::new_cell {name} {
+    cellname create $name
+    load $name
+    units internal
+}
+
 proc mildlatch::scratch_folder {} {
     variable scratch
     if {$scratch eq ""} {
@@ -43,21 +53,47 @@ proc mildlatch::scratch_folder {} {
 # Geometry of a saved cell
 # ---------------------------------------------------------------------
 
+# Lines of a saved .mag file and the factor from its coordinates to
+# internal units.  Magic saves a cell whose coordinates are all even in
+# lambda, without a magscale line, so its numbers are half the internal
+# ones on this kit.
+proc mildlatch::read_mag {path} {
+    variable lambda_units
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+
+    set numerator   1
+    set denominator 1
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            break
+        }
+        if {[string match "<<*" $line]} {
+            break
+        }
+    }
+    set scaled [expr {$lambda_units * $numerator}]
+    if {$scaled % $denominator != 0} {
+        error "mildlatch: $path has magscale $numerator $denominator,\
+                which is no whole number of internal units"
+    }
+    list $lines [expr {$scaled / $denominator}]
+}
+
 # Reads the rectangles of a .mag file into a dict of layer -> list.
 proc mildlatch::read_mag_rects {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    lassign [mildlatch::read_mag $path] lines scale
 
     set rects [dict create]
     set layer ""
-    foreach line [split $text "\n"] {
+    foreach line $lines {
         if {[regexp {^<< (\S+) >>$} $line -> name]} {
             set layer $name
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
+            dict lappend rects $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
         }
     }
     return $rects

@@ -80,8 +80,7 @@ proc mildlatch::diffpair {name parameters} {
     set rows [mildlatch::diffpair_rows $parameters]
 
     set parent [cellname list self]
-    load $name
-    units internal
+    mildlatch::new_cell $name
 
     set result [mildlatch::route_rows $rows [dict create x0 0 y0 0 columns 0 \
                                                   keep {DA DB SA SB GA GB DUMMY}]]
@@ -105,22 +104,27 @@ proc mildlatch::diffpair {name parameters} {
     if {$dummies > 0} {
         lappend ports DUMMY
     }
+    mildlatch::label_tracks diffpair $name $ports [dict get $result sites]
+
+    if {$parent ne ""} {
+        load $parent
+    }
+    return $name
+}
+
+# Labels each port on the first track of its net, indices from 1, and
+# records the track as the port's site.
+proc mildlatch::label_tracks {primitive name ports sites} {
     set index 1
-    set sites [dict get $result sites]
     foreach port $ports {
         if {![dict exists $sites $port]} {
-            error "diffpair: no track for port $port in $name"
+            error "$primitive: no track for port $port in $name"
         }
         set site [lindex [dict get $sites $port] 0]
         mildlatch::add_port_site $name $port {*}$site
         mildlatch::label_port $port {*}$site $index
         incr index
     }
-
-    if {$parent ne ""} {
-        load $parent
-    }
-    return $name
 }
 
 # Bounding box of every unit placed by route_rows, in internal units.

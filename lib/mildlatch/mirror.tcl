@@ -51,8 +51,7 @@ proc mildlatch::mirror {name parameters} {
     set rows [mildlatch::mirror_rows $parameters]
 
     set parent [cellname list self]
-    load $name
-    units internal
+    mildlatch::new_cell $name
 
     set result [mildlatch::route_rows $rows [dict create x0 0 y0 0 columns 0 \
                                                   keep {REF OUT S DUMMY}]]
@@ -75,17 +74,7 @@ proc mildlatch::mirror {name parameters} {
     if {$dummies > 0} {
         lappend ports DUMMY
     }
-    set index 1
-    set sites [dict get $result sites]
-    foreach port $ports {
-        if {![dict exists $sites $port]} {
-            error "mirror: no track for port $port in $name"
-        }
-        set site [lindex [dict get $sites $port] 0]
-        mildlatch::add_port_site $name $port {*}$site
-        mildlatch::label_port $port {*}$site $index
-        incr index
-    }
+    mildlatch::label_tracks mirror $name $ports [dict get $result sites]
 
     if {$parent ne ""} {
         load $parent

@@ -157,6 +157,22 @@ proc mildlatch::CheckBox {primitive name box} {
     return $box
 }
 
+# Device, w and l of a primitive's units; the device comes back in full.
+proc mildlatch::CheckGate {primitive parameters} {
+    variable gate_maximum
+
+    set device [DeviceName $primitive [dict get $parameters device]]
+    dict set parameters device $device
+    set limits [device_limits $device $primitive]
+
+    set note " for $device"
+    CheckMeasure $primitive w [dict get $parameters w] \
+            [dict get $limits wmin] $gate_maximum $note
+    CheckMeasure $primitive l [dict get $parameters l] \
+            [dict get $limits lmin] $gate_maximum $note
+    return $parameters
+}
+
 # ---------------------------------------------------------------------
 # Grid, kit and devices
 # ---------------------------------------------------------------------
@@ -247,20 +263,9 @@ proc mildlatch::diffpair_defaults {} {
 }
 
 proc mildlatch::diffpair_check {parameters} {
-    variable gate_maximum
-
     set result [Merge diffpair [diffpair_defaults] $parameters]
     kit_check [dict get $result kit] diffpair
-
-    set device [DeviceName diffpair [dict get $result device]]
-    dict set result device $device
-    set limits [device_limits $device diffpair]
-
-    set note " for $device"
-    CheckMeasure diffpair w [dict get $result w] \
-            [dict get $limits wmin] $gate_maximum $note
-    CheckMeasure diffpair l [dict get $result l] \
-            [dict get $limits lmin] $gate_maximum $note
+    set result [CheckGate diffpair $result]
 
     CheckFingers diffpair [dict get $result fingers]
     CheckRows    diffpair [dict get $result rows]
@@ -390,20 +395,9 @@ proc mildlatch::mirror_defaults {} {
 }
 
 proc mildlatch::mirror_check {parameters} {
-    variable gate_maximum
-
     set result [Merge mirror [mirror_defaults] $parameters]
     kit_check [dict get $result kit] mirror
-
-    set device [DeviceName mirror [dict get $result device]]
-    dict set result device $device
-    set limits [device_limits $device mirror]
-
-    set note " for $device"
-    CheckMeasure mirror w [dict get $result w] \
-            [dict get $limits wmin] $gate_maximum $note
-    CheckMeasure mirror l [dict get $result l] \
-            [dict get $limits lmin] $gate_maximum $note
+    set result [CheckGate mirror $result]
 
     CheckRatio   mirror [dict get $result ratio]
     CheckDummies mirror [dict get $result dummies]
