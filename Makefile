@@ -41,7 +41,8 @@ netlist: $(NETLISTS)
 
 build/gds/prim_diffpair_rows2.gds: layout/prim_diffpair.tcl
 build/gds/prim_mirror_ratio4.gds:  layout/prim_mirror.tcl
-build/gds/prim_tile_2x4.gds:       layout/prim_tile_1x2.tcl
+build/gds/prim_tile_1x2.gds:       build/gds/prim_guardring.gds
+build/gds/prim_tile_2x4.gds:       layout/prim_tile_1x2.tcl build/gds/prim_guardring.gds
 build/gds/puf_sa_bank.gds:         build/gds/puf_sa.gds
 
 build/netlist/puf_sa.spice: xschem/puf_sa.sch xschem/netlist.sh

@@ -2,9 +2,6 @@
 # prim_guardring.tcl    Test instance of the guardring primitive
 # ---------------------------------------------------------------------
 
-
-set margin 0.6
-
 load prim_guardring
 units internal
 
@@ -12,14 +9,9 @@ units internal
 set rows [list [list [dict create kind unit name M1 device sky130_fd_pr__nfet_01v8 \
                           w 0.42 l 0.15 left S right D gate G]]]
 set routed [mildlatch::route_rows $rows [dict create x0 0 y0 0 columns 0 keep {D G S}]]
-lassign [dict get $routed extent] x1 y1 x2 y2
 
 # Substrate ring
-set inside [list [expr {[mildlatch::um $x1] - $margin}] [expr {[mildlatch::um $y1] - $margin}] \
-                 [expr {[mildlatch::um $x2] + $margin}] [expr {[mildlatch::um $y2] + $margin}]]
-set inside [lmap v $inside {expr {round($v / 0.005) * 0.005}}]
-set ring [mildlatch::guardring prim_guardring_ring [dict create type p box $inside] SUB]
-mildlatch::place $ring ring 0 0
+lassign [mildlatch::ring_around prim_guardring_ring [dict get $routed extent] p SUB] ring lines
 
 # Ports
 set sites [dict get $routed sites]

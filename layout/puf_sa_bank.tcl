@@ -24,15 +24,7 @@ set rst_shift     0.38
 # Column cell
 # ---------------------------------------------------------------------
 
-# puf_sa comes from its own GDS, so the bank holds the very cell that
-# was signed off alone.
-if {![file exists $source]} {
-    error "puf_sa_bank: no $source; build puf_sa first"
-}
-gds read $source
-if {[lsearch -exact [cellname list allcells] puf_sa] < 0} {
-    error "puf_sa_bank: $source holds no cell puf_sa"
-}
+mildlatch::read_cell $source puf_sa
 
 # Neighbours share the vertical sides of the n and p rings.  The VDD
 # port is the bottom side of the n ring, so its length less its width

@@ -191,6 +191,7 @@ test mirror-probe-ran {the mirror probe ran to its end and drew every set} -body
 foreach {label pattern} {
     nokit     {MILDLATCH PARAM | mirror: kit must be sky130A, got nokit | new cells: 0}
     device    {MILDLATCH PARAM | mirror: unknown device, got nfet_99v9 | new cells: 0}
+    nodevice  {MILDLATCH PARAM | mirror: unknown device, got nokit | new cells: 0}
     width     {MILDLATCH PARAM | mirror: w must be above zero, got -1 | new cells: 0}
     offgrid   {MILDLATCH PARAM | mirror: l must lie on the 0.005 um grid, got 0.1525 | new cells: 0}
     ratio0    {MILDLATCH PARAM | mirror: ratio must be an integer from 1 to 16, got 0 | new cells: 0}

@@ -219,7 +219,7 @@ proc views::tile_array {rows columns title} {
     for {set k 0} {$k < $count} {incr k} {
         set x [expr {200 + 400 * ($k % $columns)}]
         set y [expr {200 * ($k / $columns)}]
-        lappend instances [list primitives/tile_unit.sym x$k $x $y [list \
+        lappend instances [list primitives/prim_guardring.sym x$k $x $y [list \
             [list "D\[$k\]" 100 -20 right] \
             [list "G\[$k\]" -100 0 left] \
             [list "S\[$k\]" 100 20 right] \
@@ -272,6 +272,6 @@ proc views::bank {columns} {
 # Main
 # ---------------------------------------------------------------------
 
-views::tile_array 1 2 "Two tile_unit instances in one row"
-views::tile_array 2 4 "Eight tile_unit instances in two rows of four"
+views::tile_array 1 2 "Two prim_guardring instances in one row"
+views::tile_array 2 4 "Eight prim_guardring instances in two rows of four"
 views::bank 16

@@ -52,8 +52,7 @@ proc mildlatch::guardring {name parameters {port TAP}} {
     }
 
     set parent [cellname list self]
-    load $name
-    units internal
+    mildlatch::new_cell $name
 
     # Tap and contacts
     mildlatch::ring_paint $tap     $x1 $y1 $x2 $y2 $width
@@ -86,4 +85,34 @@ proc mildlatch::guardring {name parameters {port TAP}} {
         load $parent
     }
     return $name
+}
+
+# ---------------------------------------------------------------------
+# Test instance helpers
+# ---------------------------------------------------------------------
+
+# Encloses a box of internal units, grown by margin um on every side,
+# with a ring of the given type drawn in a new cell and placed at the
+# origin of the edit cell.  Returns the ring's cell and centre lines.
+proc mildlatch::ring_around {name box type port {margin 0.6}} {
+    variable grid
+    lassign $box x1 y1 x2 y2
+    set inside [list [expr {[mildlatch::um $x1] - $margin}] [expr {[mildlatch::um $y1] - $margin}] \
+                     [expr {[mildlatch::um $x2] + $margin}] [expr {[mildlatch::um $y2] + $margin}]]
+    set inside [lmap value $inside {expr {round($value / $grid) * $grid}}]
+    set parameters [dict create type $type box $inside width 0.43 contacts met1]
+    set ring [mildlatch::guardring $name $parameters $port]
+    mildlatch::place $ring ring 0 0
+    list $ring [mildlatch::guardring_lines [mildlatch::guardring_check $parameters]]
+}
+
+# Ties a metal2 track to both vertical sides of a ring, through a strap
+# along the track and a via1 on each centre line.
+proc mildlatch::tie_to_ring {site lines} {
+    lassign $site layer x1 y1 x2 y2
+    lassign $lines rx1 ry1 rx2 ry2
+    set ty [expr {($y1 + $y2) / 2}]
+    mildlatch::rect metal2 [expr {$rx1 - 32}] $y1 [expr {$rx2 + 32}] $y2
+    mildlatch::via1 $rx1 $ty
+    mildlatch::via1 $rx2 $ty
 }

@@ -17,9 +17,7 @@ namespace eval mildlatch {
 # Reads the port labels of a .mag file as a list of
 # {name index layer x1 y1 x2 y2}, in the order of the file.
 proc mildlatch::read_mag_ports {path} {
-    set handle [open $path r]
-    set lines [split [read $handle] "\n"]
-    close $handle
+    lassign [mildlatch::read_mag $path] lines scale
 
     set ports {}
     set label {}
@@ -32,7 +30,8 @@ proc mildlatch::read_mag_ports {path} {
             set label [list $text $layer $x1 $y1 $x2 $y2]
         } elseif {[regexp {^port (\d+) } "$line " -> index] && $label ne ""} {
             lassign $label text layer x1 y1 x2 y2
-            lappend ports [list $text $index $layer $x1 $y1 $x2 $y2]
+            lappend ports [list $text $index $layer \
+                               {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]]
             set label {}
         } else {
             set label {}
@@ -41,11 +40,11 @@ proc mildlatch::read_mag_ports {path} {
     return $ports
 }
 
-# Ports of a cell in the Magic session, read back from a copy saved in
-# the scratch folder, so that a cell read from GDS works as well as one
-# drawn by the library.
-proc mildlatch::cell_ports {cell} {
-    set folder [file join [mildlatch::scratch_folder] ports]
+# Saves a copy of a cell of the Magic session in the scratch folder and
+# returns its path, so that a cell read from GDS can be read back as
+# well as one drawn by the library.
+proc mildlatch::saved_copy {cell} {
+    set folder [file join [mildlatch::scratch_folder] saved]
     file mkdir $folder
     set parent [cellname list self]
     load $cell
@@ -54,7 +53,30 @@ proc mildlatch::cell_ports {cell} {
     if {$parent ne ""} {
         load $parent
     }
-    mildlatch::read_mag_ports [file join $folder $cell.mag]
+    file join $folder $cell.mag
+}
+
+proc mildlatch::cell_ports {cell} {
+    mildlatch::read_mag_ports [mildlatch::saved_copy $cell]
+}
+
+# Rectangles painted in the cell itself, subcells left out, as a dict of
+# layer -> list in internal units.
+proc mildlatch::cell_rects {cell} {
+    mildlatch::read_mag_rects [mildlatch::saved_copy $cell]
+}
+
+# Reads a cell with its subcells from the GDS file of an earlier build,
+# so that an array holds the very cell that was signed off alone.
+proc mildlatch::read_cell {path cell} {
+    if {![file exists $path]} {
+        error "mildlatch: no $path; build $cell first"
+    }
+    gds read $path
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        error "mildlatch: $path holds no cell $cell"
+    }
+    return $cell
 }
 
 # ---------------------------------------------------------------------
@@ -172,8 +194,7 @@ proc mildlatch::tile {name parameters} {
     }
 
     set parent [cellname list self]
-    load $name
-    units internal
+    mildlatch::new_cell $name
 
     # Instances
     set places {}

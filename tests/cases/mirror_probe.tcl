@@ -13,22 +13,7 @@ set saved [file join $scratch saved]
 file mkdir $saved
 load probe_top
 
-proc attempt {label script} {
-    set before [cellname list allcells]
-    if {[catch {uplevel 1 $script} message options]} {
-        set made {}
-        foreach cell [cellname list allcells] {
-            if {$cell ni $before} {
-                lappend made $cell
-            }
-        }
-        set code [expr {[dict exists $options -errorcode] ? [dict get $options -errorcode] : ""}]
-        puts "REFUSED $label | $code | $message | new cells: [llength $made]"
-        return 0
-    }
-    puts "DRAWN $label | $message"
-    return 1
-}
+source [file join [file dirname [file normalize [info script]]] probe_attempt.tcl]
 
 # ---------------------------------------------------------------------
 # Refusals
@@ -36,6 +21,7 @@ proc attempt {label script} {
 
 attempt nokit    {mildlatch::mirror bad_kit     {kit nokit}}
 attempt device   {mildlatch::mirror bad_device  {device nfet_99v9}}
+attempt nodevice {mildlatch::mirror bad_nokit   {device nokit}}
 attempt width    {mildlatch::mirror bad_width   {w -1}}
 attempt offgrid  {mildlatch::mirror bad_grid    {l 0.1525}}
 attempt ratio0   {mildlatch::mirror bad_ratio   {ratio 0}}

@@ -15,22 +15,7 @@ file mkdir $saved
 set mildlatch::scratch [file join $scratch mag_$mode]
 load probe_top
 
-proc attempt {label script} {
-    set before [cellname list allcells]
-    if {[catch {uplevel 1 $script} message options]} {
-        set made {}
-        foreach cell [cellname list allcells] {
-            if {$cell ni $before} {
-                lappend made $cell
-            }
-        }
-        set code [expr {[dict exists $options -errorcode] ? [dict get $options -errorcode] : ""}]
-        puts "REFUSED $label | $code | $message | new cells: [llength $made]"
-        return 0
-    }
-    puts "DRAWN $label | $message"
-    return 1
-}
+source [file join [file dirname [file normalize [info script]]] probe_attempt.tcl]
 
 proc save_copy {cell} {
     global saved
