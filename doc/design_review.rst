@@ -128,9 +128,10 @@ of mild-latch architecture that now carries the fix.
      - high
      - The primitive instances are [[cell]] entries of signoff/puf_sa.toml,
        and the primitives' own locked limits file was removed (Section 2.1).
-     - The drc and lvs items of the cells prim_diffpair, prim_diffpair_rows2
-       and prim_guardring in signoff/puf_sa.toml. The mirror and tile instances join them in
-       step 3.
+     - The drc and lvs items of the cells prim_diffpair, prim_diffpair_rows2,
+       prim_guardring, prim_mirror, prim_mirror_ratio4, prim_tile_1x2 and
+       prim_tile_2x4 in signoff/puf_sa.toml, and those of the bank
+       puf_sa_bank, which the tile primitive places.
      - Covered, run by CI.
    * - R4
      - A bench that holds the tiled bank fails every row bound to puf_sa. A
