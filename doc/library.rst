@@ -22,20 +22,22 @@ generator, magic::gencell_makecell with the sky130 generators, one unit at a
 time. The library places these units, connects them with metal tracks and vias,
 and encloses them with tap rings. It draws no kit macro.
 
-Two primitives are built, diffpair (Section 3) and guardring (Section 4). The
-row placer and track router that diffpair uses inside its cell also draws the
-half cell from which the layout of puf_sa builds the whole block (Section 5).
-The primitives follow the plan in mild-latch architecture, Section 2.
+Four primitives are built, diffpair (Section 3), guardring (Section 4),
+mirror (Section 7) and tile (Section 8). The row placer and track router that
+diffpair and mirror use inside their cells also draws the half cell from which
+the layout of puf_sa builds the whole block (Section 5). tile places sixteen
+columns of puf_sa side by side in the bank puf_sa_bank (Section 9). The
+primitives follow the plan in mild-latch architecture, Section 2.
 
 1.2 Files
 =========
 
 The library is split into the files given in the table below.
-lib/mildlatch.tcl sources the other five in the order of the table and then
-sets Magic's units and then its snap to internal units. When snap internal
-comes first, Magic changes the units with it and warns that this usage is
-deprecated, so setting the units first keeps that warning out of the build
-logs.
+lib/mildlatch.tcl sources the other seven in the order of the table, params,
+devices, rows, guardring, diffpair, mirror and tile, and then sets Magic's
+units and then its snap to internal units. When snap internal comes first,
+Magic changes the units with it and warns that this usage is deprecated, so
+setting the units first keeps that warning out of the build logs.
 
 .. list-table:: Files of the library
    :header-rows: 1
@@ -48,20 +50,31 @@ logs.
        when it runs inside Magic.
    * - lib/mildlatch/params.tcl
      - Defaults and checks of every primitive, the device table, the
-       common-centroid patterns, the grid and kit checks and the check of
+       common-centroid patterns of diffpair, the pattern of mirror, the names
+       and orientations of tile, the grid and kit checks and the check of
        loose units. It uses no Magic command, so it loads in a plain tclsh.
    * - lib/mildlatch/devices.tcl
-     - Conversion between um and internal units, painting of rectangles and
+     - Conversion between um and internal units, painting of rectangles, new
+       empty cells, the reading of saved .mag files at their magscale and
        the transistor unit drawn by the kit's generator.
    * - lib/mildlatch/rows.tcl
      - Vias from via1 to via3, port records, the row placer and track router
        with its mirror maps, placement of subcells, top-cell ports and GDS
        output.
    * - lib/mildlatch/guardring.tcl
-     - The guardring primitive.
+     - The guardring primitive, and the two helpers of the test instances
+       that draw a ring around a box and tie a metal2 track to it.
    * - lib/mildlatch/diffpair.tcl
-     - The diffpair primitive, the unit rows of a pair for the router and the
-       bounding box of a drawn cell.
+     - The diffpair primitive, the unit rows of a pair for the router, the
+       labelling of ports on tracks that mirror shares, the bounding box of
+       the units that the router placed and the bounding box of a drawn
+       cell.
+   * - lib/mildlatch/mirror.tcl
+     - The mirror primitive and the unit row of a mirror for the router.
+   * - lib/mildlatch/tile.tcl
+     - The tile primitive, the reading of a cell from the GDS file of an
+       earlier build, the ports and rectangles of a cell read back from a
+       saved copy, and the sites and origins of flipped instances.
 
 Procedures whose names start with a capital letter (Fail, Merge, CheckMeasure
 and the like) are internal to the library. All other procedures in the
@@ -197,15 +210,17 @@ caller, merges it over the defaults, checks every value and returns the
 complete dict. The drawing procedure calls NAME_check first and draws only
 from its result, so a refused parameter draws no cell.
 
-The check also normalises a few values. diffpair_check expands a short device
-name to its full kit name, and guardring_check orders the corners of the box.
-Other values are returned as given. The checks can be run without Magic, which
-is how tests/params.test runs them.
+The check also normalises a few values. diffpair_check and mirror_check
+expand a short device name to its full kit name, and guardring_check orders
+the corners of the box. Other values are returned as given. The checks can be
+run without Magic, which is how tests/params.test runs them. For the same
+reason tile_check checks only the form of the cell name, and mildlatch::tile
+looks the cell up in the Magic session when it draws (Section 8.1).
 
 A primitive refuses a parameter name that is not in its defaults, and a
 parameter list that is not a list of name and value pairs. These two checks
 come first, then the kit check, then the other parameters in the order of the
-tables of Sections 3.2 and 4.2. The first failure is reported.
+tables of Sections 3.2, 4.2, 7.2 and 8.2. The first failure is reported.
 
 2.3 Devices
 ===========
@@ -263,6 +278,9 @@ parent cell connects to a primitive through mildlatch::port_sites CELL PORT,
 which returns the list of sites of that port, and never through coordinates
 inside the primitive. mildlatch::ports_of CELL lists the port names of a drawn
 cell in order. The records exist only for cells drawn in the same session.
+tile therefore takes the ports of the cell that it places from the cell
+itself, through mildlatch::cell_ports (Section 8.1), which works as well on a
+cell read from GDS.
 
 In the top cell, mildlatch::top_port NAME SITE INDEX paints the site's metal
 again and labels it as a port of the top cell, so that every port lies on metal
@@ -306,9 +324,10 @@ in the table below, and each primitive section lists its own.
      - a length is off the manufacturing grid
 
 Errors found while drawing are plain Tcl errors without an error code. They are
-listed with the procedure that raises them in Sections 3.6, 4.5 and 5.8.
-Section 5.8 also lists the checks of unit items given to the router, which
-carry the error code.
+listed with the procedure that raises them in Sections 3.6, 4.5, 5.8, 7.5 and
+8.6. Section 5.8 also lists the checks of unit items given to the router, and
+Section 8.6 the checks that tile makes on the cell in Magic, which carry the
+error code.
 
 -------------------------------------------------------------------------------
 3 diffpair
@@ -693,12 +712,12 @@ raised while drawing and carries no error code.
 =======
 
 mildlatch::route_rows ROWS OPTIONS places rows of transistor units and
-subcells in the edit cell and routes their nets. diffpair draws its own rows
-with it and joins nets across rows with metal1 jumpers. layout/puf_sa.tcl
-draws the half cell puf_sa_half with one call, with metal3 columns between the
-rows, columns that run down to the centre line of the block, and rails out to
-the guard rings. It then places the half cell twice to build the block
-(Section 5.1.1).
+subcells in the edit cell and routes their nets. diffpair and mirror draw
+their own rows with it and join nets across regions with metal1 jumpers.
+layout/puf_sa.tcl draws the half cell puf_sa_half with one call, with metal3
+columns between the rows, columns that run down to the centre line of the
+block, and rails out to the guard rings. It then places the half cell twice to
+build the block (Section 5.1.1).
 
 route_rows does its work in the named steps given in the table below, in the
 order in which it calls them. The steps that draw come after every step that
@@ -764,9 +783,10 @@ at the origin of the block. The instance half_b has its origin at (axis2, 0)
 and is turned by 180 degrees, so a point (x, y) of the half cell lands at
 (axis2 - x, -y). The centre of the latch is the point where the centre line of
 the rows meets y0, at x = 5.16 um in puf_sa. mildlatch::place CELL INSTANCE X
-Y ?ORIENTATION? places a subcell with its origin at (X, Y), turned by
-ORIENTATION degrees about that origin. ORIENTATION is 0, 90, 180 or 270 and
-defaults to 0.
+Y ?ORIENTATION? places a subcell with its origin at (X, Y). ORIENTATION 0, 90,
+180 or 270 turns the subcell by that many degrees about its origin, h flips
+it from x to -x and v flips it from y to -y. It defaults to 0. tile places its
+flipped instances with h and v (Section 8.4).
 
 A block drawn as two halves mirrored about a line cannot hold the cross-coupled
 latch. LA must reach the gates on the LB side and LB the gates on the LA side,
@@ -1410,7 +1430,7 @@ and every error of the table is raised before that step.
      - an item is not a unit, macro or space
    * - mildlatch: cell CELL has no port PORT
      - port_sites is asked for a port that was not recorded
-   * - mildlatch: orientation must be 0, 90, 180 or 270, got VALUE
+   * - mildlatch: orientation must be 0, 90, 180, 270, h or v, got VALUE
      - place is given any other orientation
    * - mildlatch: the kit generator drew no cell for DEVICE w=W l=L
      - the kit's generator returned no cell
@@ -1499,24 +1519,22 @@ with its body on SUB, and the guardring symbol on SUB.
 6.3 Sign-off results
 ====================
 
-The three test instances are [[cell]] entries of the sign-off configuration
-signoff/puf_sa.toml, beside the entry of puf_sa. Each takes its layout
-build/gds/CELL.gds and its netlist build/netlist/CELL.spice from the patterns
-of the [library] table. The sign-off command therefore runs the kit's DRC, the
-netgen LVS and the extraction on each primitive alone, against the netlist
-that xschem writes from its schematic.
+The seven test instances and puf_sa_bank are [[cell]] entries of the sign-off
+configuration signoff/puf_sa.toml, beside the entry of puf_sa. Each takes its
+layout build/gds/CELL.gds and its netlist build/netlist/CELL.spice from the
+patterns of the [library] table. The sign-off command therefore runs the kit's
+DRC, the netgen LVS and the extraction on each primitive alone and on the
+bank, against the netlist that xschem writes from its schematic.
 
-The results are given in the table below. They come from
-signoff run signoff/puf_sa.toml --only drc,lvs,pex -v, run on this tree at
-commit ae84a99 after make layout netlist had built every layout and netlist
-into an empty build folder. The area is the figure that the lvs check reports,
-and the wiring is the capacitance that the pex check extracts. puf_sa was
-resized after that commit without a change of its units. Its area and wiring
-in the table are those of the sign-off run inside .ci/run on a clean clone of
-commit d28b2cb, which passed drc, lvs and pex, and its device count is that of
-the run at ae84a99.
+The results are given in the table below. They come from one run of
+signoff run signoff/puf_sa.toml --only drc,lvs,pex -v on a clean clone of
+project commit 98c9d1f, after make -j8 layout netlist had built every layout
+and netlist. The area is the figure that the lvs check reports, and the wiring
+is the capacitance that the pex check extracts. The four cells that the
+earlier runs at commits ae84a99 and d28b2cb covered have the same figures as
+in those runs.
 
-.. list-table:: drc, lvs and pex of the test instances and of puf_sa
+.. list-table:: drc, lvs and pex of the test instances, puf_sa and puf_sa_bank
    :header-rows: 1
    :widths: 22 16 32 14 16
 
@@ -1540,16 +1558,51 @@ the run at ae84a99.
      - pass, one device and 4 ports match
      - 11.096
      - 0.69445
+   * - prim_mirror
+     - pass, no violation
+     - pass, 2 devices and 4 ports match
+     - 17.246
+     - 1.7279
+   * - prim_mirror_ratio4
+     - pass, no violation
+     - pass, 9 devices and 4 ports match
+     - 109.19
+     - 28.07
+   * - prim_tile_1x2
+     - pass, no violation
+     - pass, 2 devices and 7 ports match
+     - 21.816
+     - 1.7423
+   * - prim_tile_2x4
+     - pass, no violation
+     - pass, 8 devices and 25 ports match
+     - 74.888
+     - 6.8415
    * - puf_sa
      - pass, no violation
      - pass, 44 devices and 7 ports match
      - 384.85
      - 158.32
+   * - puf_sa_bank
+     - pass, no violation
+     - pass, 704 devices and 52 ports match
+     - 5770.5
+     - 2573.4
+
+At commit cd1a9a4 the tile test instances were redrawn to tile prim_guardring
+(Section 6.6). At commit 98c9d1f they tiled a unit cell of their own,
+tile_unit, which held one nfet_01v8 of 1 um over 0.15 um in its own p ring,
+and their rows in the table belong to that version. The redrawn cells have
+the same numbers of devices and ports by construction, and their GDS outlines
+measure 19.71 um2 and 66.994 um2. No sign-off result of the redrawn cells is
+entered here.
 
 The run held only these three checks and is therefore no sign-off. It ended
-SIGNOFF PARTIAL, with lock, lef, spec, rebuilt, goals and faults not run. The
-drc check ran no antenna rules and no density rules, as it noted. make test on
-the same tree ended with 372 passed, 0 failed.
+SIGNOFF PARTIAL, and no planted fault was run. The drc check ran no antenna
+rules and no density rules. make test at commit 98c9d1f, run in a separate
+clean clone with PDK_ROOT set to /opt/pdk, ended with 376 passed, 0 failed.
+Section 9.6 checks the area and the wiring of the bank against those of
+puf_sa.
 
 6.4 Coverage
 ============
@@ -1579,8 +1632,17 @@ tests draw in batch Magic is not signed off.
    * - loose units of nfet_01v8, pfet_01v8_hvt and pfet_01v8_lvt
      - puf_sa
      - run, within puf_sa
+   * - NMOS mirror, nfet_01v8, ratio 1, without dummies, with the metal1
+       jumper of REF
+     - prim_mirror
+     - run
+   * - PMOS mirror, pfet_01v8_lvt, ratio 4, two dummies at each end, with
+       the metal1 jumper of REF and one n-well over the row
+     - prim_mirror_ratio4
+     - run
    * - p and n rings of width 0.43 um with met1 contacts
-     - prim_guardring, prim_diffpair, prim_diffpair_rows2, puf_sa
+     - prim_guardring, prim_diffpair, prim_diffpair_rows2, prim_mirror,
+       prim_mirror_ratio4, prim_tile_1x2, prim_tile_2x4, puf_sa
      - run
    * - metal3 columns, centred rows, mirror pairs, reaching columns, a column
        on the centre line, two columns sharing one x, rails, rail rows and
@@ -1590,6 +1652,26 @@ tests draw in batch Magic is not signed off.
    * - a subcell placed turned by 180 degrees, via3 and a metal4 strap
      - puf_sa
      - run, within puf_sa
+   * - tile of one row of two, without mirroring
+     - prim_tile_1x2
+     - run
+   * - tile of two rows of four, mirrored in x and y
+     - prim_tile_2x4
+     - run
+   * - subcells placed flipped by h and by v, and turned by 180 degrees
+       within a tile
+     - prim_tile_2x4
+     - run
+   * - rings of neighbouring instances overlapping at the pitch, so that
+       neighbours share one ring side
+     - prim_tile_1x2, prim_tile_2x4, puf_sa_bank
+     - run
+   * - a cell read from GDS, tiled with common ports
+     - prim_tile_1x2, prim_tile_2x4, puf_sa_bank
+     - run
+   * - via4 and metal5 straps
+     - puf_sa_bank
+     - run
    * - macro items
      - none
      - not run
@@ -1599,7 +1681,14 @@ tests draw in batch Magic is not signed off.
    * - pairs without dummies
      - tests/layout.test only
      - not run
-   * - two to four dummies
+   * - three or four dummies
+     - none
+     - not run
+   * - mirrors of a ratio other than 1 and 4, and NMOS mirrors with dummies
+     - none
+     - not run
+   * - tiles with an empty pitch, with names other than %p[%i], or mirrored
+       in x alone or in y alone
      - none
      - not run
    * - rings with li contacts or wider than 0.43 um
@@ -1623,20 +1712,862 @@ a free column packs one pitch beside a taken one, the lower x first, and that
 the router refuses a full set of columns, a pair that reaches y0 unequally, an
 odd list of mirror pairs and a net named twice or paired with itself.
 
+6.5 prim_mirror and prim_mirror_ratio4
+======================================
+
+layout/prim_mirror.tcl draws both test instances of mirror in the same way as
+layout/prim_diffpair.tcl draws those of diffpair. It takes the cell name from
+the variable cell and looks up, in its table of instances, the parameters of
+the mirror, the type of its ring and the name of the ring's port.
+layout/prim_mirror_ratio4.tcl only sources layout/prim_mirror.tcl, and the
+Makefile rebuilds build/gds/prim_mirror_ratio4.gds when layout/prim_mirror.tcl
+changes. The two instances are given in the table below, with their rows of
+units as Section 7.4 draws them.
+
+.. list-table:: The mirror test instances
+   :header-rows: 1
+   :widths: 22 18 6 6 8 9 21 10
+
+   * - Cell
+     - device
+     - w
+     - l
+     - ratio
+     - dummies
+     - Row
+     - Ring
+   * - prim_mirror
+     - nfet_01v8
+     - 0.42
+     - 0.15
+     - 1
+     - 0
+     - O R
+     - p, SUB
+   * - prim_mirror_ratio4
+     - pfet_01v8_lvt
+     - 2
+     - 1
+     - 4
+     - 2
+     - D D O O R O O D D
+     - n, WELL
+
+The script draws the mirror as the subcell CELL_mirror at the origin and
+encloses it with a ring CELL_ring of width 0.43 um and met1 contacts, whose
+box is the mirror's bounding box grown by 0.6 um on every side and rounded to
+the grid. When the mirror has dummies, a metal2 strap runs along its DUMMY
+track out to the centre lines of both vertical sides of the ring, with a via1
+on each, so the dummies of prim_mirror_ratio4 are tied to the well tap. The
+ring and the strap are drawn by mildlatch::ring_around and
+mildlatch::tie_to_ring, which layout/prim_diffpair.tcl uses in the same way.
+The ports of the top cell are REF, OUT and S of the mirror and the ring's
+port, SUB or WELL, with the indices 1 to 4.
+
+The schematic xschem/primitives/prim_mirror.sch holds the mirror symbol with
+its BODY pin on SUB, and the guardring symbol on SUB. Its schematic,
+xschem/primitives/mirror.sch, holds the reference XREF and the output XOUT,
+each nfet_01v8 of 0.42 um over 0.15 um with its body on BODY.
+xschem/primitives/prim_mirror_ratio4.sch holds the mirror_ratio4 symbol with
+DUMMY and BODY on WELL, and the guardring symbol on WELL. Its schematic,
+xschem/primitives/mirror_ratio4.sch, holds XREF, the four outputs XOUT[3:0]
+and the four dummies XDUMMY[3:0], all pfet_01v8_lvt of 2 um over 1 um. xschem
+writes each of the two instance arrays as four devices, so LVS compares nine.
+
+6.6 prim_tile_1x2 and prim_tile_2x4
+===================================
+
+layout/prim_tile_1x2.tcl draws both test instances of tile, and
+layout/prim_tile_2x4.tcl only sources it. Both tile the signed-off test
+instance prim_guardring (Section 6.2), which the script reads from
+build/gds/prim_guardring.gds with mildlatch::read_cell. The Makefile therefore
+makes both GDS files depend on build/gds/prim_guardring.gds, and rebuilds
+build/gds/prim_tile_2x4.gds when layout/prim_tile_1x2.tcl changes.
+
+Neighbouring instances share the sides of their rings. The pitch is the outer
+size of the metal1 of prim_guardring_ring, taken from its rectangles with
+mildlatch::cell_rects, less one metal1 width, which is the height of the SUB
+port. This is the distance between the centre lines of opposite ring sides,
+2.36 um in x and 2.97 um in y. The script does not take the pitch from the
+bounding box, because the bounding box of a cell read from GDS also holds its
+implants. It draws the tile CELL_array with common SUB and the default names,
+places it at the origin and labels every pin of the tile again as a port of
+the top cell, in the tile's order. The two instances are given in the table
+below.
+
+.. list-table:: The tile test instances
+   :header-rows: 1
+   :widths: 20 10 12 10 14 34
+
+   * - Cell
+     - rows
+     - columns
+     - mirror
+     - Instances
+     - Ports, in index order
+   * - prim_tile_1x2
+     - 1
+     - 2
+     - none
+     - 2
+     - D[0] and D[1], G[0] and G[1], S[0] and S[1], SUB, 7 in all
+   * - prim_tile_2x4
+     - 2
+     - 4
+     - xy
+     - 8
+     - D[0] to D[7], G[0] to G[7], S[0] to S[7], SUB, 25 in all
+
+In prim_tile_1x2 both instances stand the same way round. In prim_tile_2x4 the
+instances 1 and 3 of the bottom row are flipped by h, the instances 4 and 6 of
+the top row are flipped by v, and the instances 5 and 7 are turned by 180
+degrees (Section 8.4). The rings of all eight instances overlap on their
+shared sides and form one grid of tap lines, which carries SUB from the bottom
+side of instance 0, where it is labelled, to every unit. Magic reports
+prim_guardring, read from GDS, 5 nm larger on every side than its GDS
+outline, so the outline of each tile starts at x = y = 0.005 um. prim_tile_1x2
+measures 5.40 um by 3.65 um and prim_tile_2x4 10.12 um by 6.62 um.
+
+The schematics xschem/primitives/prim_tile_1x2.sch and prim_tile_2x4.sch and
+their symbols are written by xschem/make_views.tcl (Section 9.5). Each holds
+one prim_guardring instance for each instance of the tile, x0 to x7 in the
+larger, wired to D[K], G[K], S[K] and SUB, and its pins follow the order of
+the layout ports.
+
 -------------------------------------------------------------------------------
-7 Primitives not built yet
+7 mirror
 -------------------------------------------------------------------------------
 
-The plan lists two more primitives, mirror and tile, which come in step 3 of
-its order of work and are not built yet. Both stand on signoff/pending, as
-mildlatch:mirror and mildlatch:tile, with their xschem views and test
-instances.
+7.1 Description
+===============
 
-mirror is to draw a reference transistor and N interdigitated output units
-with dummies, from device, w, l, ratio and dummies, and is to be proved by its
-own instance and by a rival mirror-input sense amplifier rather than by
-puf_sa.
+mildlatch::mirror NAME PARAMETERS draws a current mirror in a new cell NAME
+and returns NAME. The mirror is one reference unit R and ratio output units O
+of the same device, w and l, all with their sources on S and their gates on
+REF. R is diode connected, with its drain on REF, and every output unit has
+its drain on OUT, so the output carries nominally ratio times the reference
+current. The units stand in one row in the pattern of Section 7.4, and each
+end of the row holds the given number of dummy units, none with dummies 0.
+The row is routed by the track router of Section 5 without columns, like a
+one-row diffpair.
 
-tile is to draw an array of one cell with optional mirroring in x and y at an
-abutment pitch, from cell, rows, columns, mirror and pitch, and is to build
-the 16-column bank of puf_sa.
+The units are all drawn the same way round. A unit whose position p, counted
+from 0 at the left with the dummies, satisfies 2p < N, where N is the number
+of units in the row, takes its source on the left strip and its drain on the
+right strip. Every other unit takes them the other way round. The units are
+named U0_<position>. Each dummy is a tied unit on DUMMY with its tie cap
+(Section 3.5).
+
+REF has terminals in both regions of the row, the drain of R among the
+strips and every gate among the gate pads. The router therefore joins the
+source-drain track and the gate track of REF by one metal1 jumper right of the
+row (Section 5.5), the only jumper of a mirror.
+
+mirror takes its units from mildlatch::mirror_rows PARAMETERS ?PREFIX?, which
+a cell script may also call to place a mirror among other units in rows of its
+own. The procedure checks PARAMETERS as mirror does, draws nothing and returns
+the unit items of the mirror for the router as a list of one row. The items
+are on the nets REF, OUT, S and DUMMY, since mirror_rows takes no net map,
+and each carries the key letter, which holds R, O or D. PREFIX takes the
+place of U at the start of each unit name.
+
+A PMOS mirror paints one n-well rectangle over the bounding boxes of all its
+units, which mildlatch::units_bbox returns from the router's result, as
+diffpair does. The n-well of a PMOS mirror and the substrate under an NMOS
+mirror are not tapped inside the cell, and a parent must enclose the mirror
+with a guardring of the matching type. After drawing, the placed units are
+recorded in mildlatch::unit_places for the cell as a list of {letter x y}, in
+internal units, where the letter is R, O or D.
+
+7.2 Parameters
+==============
+
+The parameters of mirror are given in the table below. Lengths are in um.
+
+.. list-table:: mirror parameters
+   :header-rows: 1
+   :widths: 12 38 22 28
+
+   * - Name
+     - Meaning
+     - Default
+     - Legal range
+   * - device
+     - device of every unit, full or short name
+     - sky130_fd_pr__nfet_01v8
+     - a device of Section 2.3
+   * - w
+     - gate width of one unit
+     - 1
+     - device minimum to 100, on the grid
+   * - l
+     - gate length
+     - 0.5
+     - device minimum to 100, on the grid
+   * - ratio
+     - output units for the one reference unit
+     - 1
+     - integer, 1 to 16
+   * - dummies
+     - dummy units at each end of the row
+     - 1
+     - integer, 0 to 4
+   * - kit
+     - process kit
+     - sky130A
+     - sky130A
+
+7.3 Ports
+=========
+
+The ports of a mirror cell are given in the table below. Each port is a
+metal2 track of the router, labelled on the first track of its net. REF,
+which has a track in both regions, is labelled on its source-drain track in
+both test instances of Section 6.5. A mirror drawn with dummies 0 has no DUMMY
+port.
+
+.. list-table:: mirror ports
+   :header-rows: 1
+   :widths: 12 10 15 63
+
+   * - Port
+     - Index
+     - Layer
+     - Connects
+   * - REF
+     - 1
+     - metal2
+     - drain of the reference unit and the gates of the reference and the
+       output units
+   * - OUT
+     - 2
+     - metal2
+     - drains of the output units
+   * - S
+     - 3
+     - metal2
+     - sources of the reference and the output units
+   * - DUMMY
+     - 4
+     - metal2
+     - gate, source and drain of every dummy unit, present when dummies is 1
+       or more
+
+The body of the units is the n-well or the substrate and has no port. It is
+tapped by the parent's guard ring.
+
+7.4 Interdigitation
+===================
+
+mildlatch::mirror_pattern RATIO returns the pattern of the row without dummies,
+as a string of R and O. The output units are placed alternately left and right
+of the reference, the first on the left. The left side therefore holds
+(ratio + 1) / 2 output units and the right side ratio / 2, both rounded down.
+The patterns for ratios 1 to 6 are given in the table below. The offset is the
+distance by which the centroid of the output units lies left of the reference,
+in unit pitches.
+
+.. list-table:: Mirror patterns without dummies
+   :header-rows: 1
+   :widths: 12 30 14 14 30
+
+   * - ratio
+     - Pattern
+     - O left
+     - O right
+     - Offset
+   * - 1
+     - OR
+     - 1
+     - 0
+     - 1
+   * - 2
+     - ORO
+     - 1
+     - 1
+     - 0
+   * - 3
+     - OORO
+     - 2
+     - 1
+     - 2/3
+   * - 4
+     - OOROO
+     - 2
+     - 2
+     - 0
+   * - 5
+     - OOOROO
+     - 3
+     - 2
+     - 3/5
+   * - 6
+     - OOOROOO
+     - 3
+     - 3
+     - 0
+
+For an even ratio the centroid of the output units falls on the reference. An
+odd ratio leaves one output unit more on the left, and the offset is
+(ratio + 1) / (2 ratio) unit pitches. The dummies are added at both ends, and
+with dummies 0 the row holds its pattern alone. The test instance
+prim_mirror_ratio4 is therefore drawn as the nine units below.
+
+.. code-block:: text
+
+   D D O O R O O D D
+
+7.5 Errors
+==========
+
+The errors that mirror raises, beyond those of Section 2.6, are given in the
+table below. The first four carry the error code {MILDLATCH PARAM}, and
+mirror_rows raises them with the same text. mirror_pattern raises the ratio
+error in the same way. The last two are raised while drawing and carry no
+error code.
+
+.. list-table:: mirror errors
+   :header-rows: 1
+   :widths: 58 42
+
+   * - Message
+     - Raised when
+   * - mirror: unknown device, got DEVICE
+     - the device is not in Section 2.3
+   * - mirror: w must be at least MIN um for DEVICE, got VALUE
+     - w is below the device minimum (l alike)
+   * - mirror: ratio must be an integer from 1 to 16, got VALUE
+     - ratio is outside 1 to 16 or not an integer
+   * - mirror: dummies must be an integer from 0 to 4, got VALUE
+     - dummies is outside 0 to 4 or not an integer
+   * - mirror: cell NAME exists already
+     - a cell of that name is loaded in the session
+   * - mirror: no track for port PORT in NAME
+     - the router drew no track for one of the ports
+
+7.6 Picture
+===========
+
+The picture below shows the test instance prim_mirror_ratio4 of project commit
+0172f4d. It was drawn from the project root by
+``$PYTHON_EXE doc/pictures/draw_layout.py build/gds/prim_mirror_ratio4.gds
+doc/pictures/mirror.png 900 240``. The nine units stand in one row inside the
+n ring, with the WELL label on the bottom side of the ring. The metal1 jumper
+of REF stands upright right of the row, and the DUMMY track runs across the
+whole row to both vertical sides of the ring.
+
+.. figure:: pictures/mirror.png
+   :width: 90%
+
+   prim_mirror_ratio4, 20.315 um by 5.375 um, drawn by KLayout
+
+-------------------------------------------------------------------------------
+8 tile
+-------------------------------------------------------------------------------
+
+8.1 Description
+===============
+
+mildlatch::tile NAME PARAMETERS places rows by columns instances of one drawn
+cell in a new cell NAME and returns NAME. Instance K of the tile stands in row
+K / columns, rounded down, and column K % columns, both counted from 0 at the
+bottom left, so the index runs along each row in turn. The instance is named
+CELL_K. tile draws the instances and the metal under its port labels, and no
+wiring between instances. Neighbours join only where their shapes overlap or
+abut, or where the caller wires them.
+
+The cell must be loaded in the Magic session, drawn by the library or read
+from GDS. mildlatch::read_cell PATH CELL reads a cell with its subcells from
+the GDS file of an earlier build, so that a tile can hold the very cell that
+was signed off alone. tile reads the ports of its cell through
+mildlatch::cell_ports CELL, which saves a copy of the cell in the folder saved
+under the scratch folder and reads the port labels back from that .mag file
+with mildlatch::read_mag_ports, as {name index layer x1 y1 x2 y2} in internal
+units. The coordinates are scaled by the magscale of the file, since Magic
+saves a cell whose coordinates are all even in lambda at half the internal
+units. A port labelled on several rectangles keeps its first one.
+mildlatch::cell_rects CELL reads the rectangles that the cell itself paints
+from the same copy. The bounding box of the cell is the one that
+mildlatch::cell_bbox takes from Magic. It leaves out the implant layers that
+Magic adds when it writes GDS, and for a cell read from GDS it can differ from
+the GDS outline by 5 nm (Section 9.2).
+
+After drawing, the placed instances are recorded in mildlatch::tile_places
+for the tile as a list of {index row column x y orientation}, with the origin
+of each instance in internal units.
+
+8.2 Parameters
+==============
+
+The parameters of tile are given in the table below. Lengths are in um.
+
+.. list-table:: tile parameters
+   :header-rows: 1
+   :widths: 12 38 22 28
+
+   * - Name
+     - Meaning
+     - Default
+     - Legal range
+   * - cell
+     - cell of every instance
+     - empty
+     - a cell loaded in the session, named by a letter or _ followed by
+       letters, digits and _
+   * - rows
+     - rows of instances
+     - 1
+     - integer, 1 to 64
+   * - columns
+     - instances in each row
+     - 2
+     - integer, 1 to 64
+   * - mirror
+     - flipping of the odd columns, the odd rows or both
+     - none
+     - none, x, y or xy
+   * - pitch
+     - distance between the slots, {x y}
+     - empty, the size of the cell's bounding box
+     - empty, or two lengths above 0 and up to 1000, on the grid
+   * - names
+     - pattern of the pin names (Section 8.5)
+     - %p[%i]
+     - holds %p and either %i or both %r and %c, and otherwise only
+       letters, digits, _, [ and ]
+   * - common
+     - ports labelled once for the whole tile
+     - none
+     - a list of ports of the cell
+   * - kit
+     - process kit
+     - sky130A
+     - sky130A
+
+8.3 Ports
+=========
+
+The ports of a tile follow the ports of its cell in the order of their
+indices. A port P that is not common gives one pin for each instance, in
+index order, named by the pattern of Section 8.5. A common port gives one port
+under its own name, labelled on instance 0. The indices count from 1 in this
+order, as the table below gives.
+
+.. list-table:: tile ports
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Port
+     - Index
+     - Site
+   * - pin of port P on instance K, named by names
+     - next in the order, one for each instance
+     - the site of P in the cell, moved to instance K
+   * - common port P
+     - next in the order, once
+     - the site of P in the cell, moved to instance 0
+
+Each site is painted again on its layer in the tile cell by
+mildlatch::top_port (Section 2.5), so every pin lies on metal in the tile
+cell. mildlatch::port_sites TILE P returns, for a common port P, its sites on
+every instance in index order, although only the first is labelled. A parent
+uses these to reach the port on each instance, as puf_sa_bank does for its
+straps (Section 9.3). The tile of one row of two prim_guardring instances
+with common SUB has the ports D[0], D[1], G[0], G[1], S[0], S[1] and SUB, with
+the indices 1 to 7 (Section 6.6).
+
+8.4 Placement
+=============
+
+Slot (row, column) of the tile has its lower left corner at
+(column times pitch x, row times pitch y). Each instance is placed so that the
+lower left corner of its bounding box, after any flip, lies on that corner.
+Without a pitch, the pitch is the width and the height of the bounding box, so
+neighbouring boxes abut. A smaller pitch makes neighbours overlap by the
+difference, which is how the test instances of Section 6.6 and puf_sa_bank let
+neighbours share one ring side. A larger pitch leaves a gap.
+
+The mirror parameter sets the orientation of each instance from the parity of
+its row and its column, as given in the table below and returned by
+mildlatch::tile_orientation MIRROR ROW COLUMN. An h instance is flipped from x
+to -x, a v instance from y to -y, and a 180 instance both ways, which is the
+same as turning it by 180 degrees.
+
+.. list-table:: Orientation of an instance
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - mirror
+     - even row, even column
+     - even row, odd column
+     - odd row, even column
+     - odd row, odd column
+   * - none
+     - 0
+     - 0
+     - 0
+     - 0
+   * - x
+     - 0
+     - h
+     - 0
+     - h
+   * - y
+     - 0
+     - 0
+     - v
+     - v
+   * - xy
+     - 0
+     - h
+     - v
+     - 180
+
+mildlatch::tile_origin BBOX X Y ORIENTATION returns the origin that puts the
+flipped bounding box {x1 y1 x2 y2} at the slot corner (X, Y). The origin is at
+X + x2 for h and 180 and at X - x1 otherwise, and at Y + y2 for v and 180 and
+at Y - y1 otherwise. mildlatch::tile_site SITE X Y ORIENTATION moves a port
+site of the cell to an instance with its origin at (X, Y).
+
+With mirror x an odd column is the mirror image of the even column left of
+it, about the middle of the strip where their boxes overlap, or about their
+common edge when they abut. Neighbouring instances therefore face each other
+with the same side. Mirror y does the same for the rows.
+
+8.5 Pin names
+=============
+
+The names parameter gives the name of the pin of port P on instance K. tile
+replaces the fields of the table below, and leaves the other characters as
+they are. The default, %p[%i], names the pins BL[0] to BL[15] in
+puf_sa_bank.
+
+.. list-table:: Fields of the names pattern
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Field
+     - Replaced by
+   * - %p
+     - the name of the port in the cell
+   * - %i
+     - the index K of the instance
+   * - %r
+     - the row of the instance
+   * - %c
+     - the column of the instance
+
+mildlatch::tile_name NAMES PORT INDEX ROW COLUMN applies the pattern. The
+pattern must hold %p, and %i or both %r and %c, so that the instances can give
+distinct pins. tile refuses a pattern that gives one pin twice, or a pin equal
+to the name of a common port. The pattern %p%r%c, for example, gives P111
+both for row 1, column 11 and for row 11, column 1, and tile refuses it for a
+tile of 12 rows and 12 columns.
+
+8.6 Errors
+==========
+
+The errors that tile raises, beyond those of Section 2.6, are given in the
+table below with those of read_cell. The first ten come from tile_check. The
+next six are found by tile in the Magic session and carry the error code
+{MILDLATCH PARAM} as well. The last four carry no error code. tile_site raises
+the second of them, which tile itself cannot reach, since tile_orientation
+returns only these four orientations.
+
+.. list-table:: tile errors
+   :header-rows: 1
+   :widths: 58 42
+
+   * - Message
+     - Raised when
+   * - tile: cell must name a drawn cell, got VALUE
+     - the cell name is empty or is not a letter or _ followed by letters,
+       digits and _
+   * - tile: rows must be an integer from 1 to 64, got VALUE
+     - rows is outside 1 to 64 or not an integer (columns alike)
+   * - tile: mirror must be one of none, x, y, xy, got VALUE
+     - mirror is any other value
+   * - tile: pitch must be empty or two numbers in um, got {PITCH}
+     - the pitch is neither empty nor a list of two words
+   * - tile: pitch x must be above zero, got VALUE
+     - a pitch is zero or negative, with the other length messages of
+       Section 2.6 for pitch x and pitch y, up to 1000 um
+   * - tile: names must hold %p for the port name, got VALUE
+     - the pattern lacks %p
+   * - tile: names may hold only %p, %i, %r and %c, got VALUE
+     - the pattern holds another % field
+   * - tile: names must hold %i, or %r and %c, got VALUE
+     - the pattern holds neither %i nor both %r and %c
+   * - tile: names must be letters, digits, _, [, ] and the % fields,
+       got VALUE
+     - the pattern holds another character
+   * - tile: common must be a list of port names, got {COMMON}
+     - common is not a Tcl list
+   * - tile: cell must name a drawn cell, got CELL
+     - no cell of that name is loaded in the session
+   * - tile: the tile must not take the name of its cell, got NAME
+     - NAME is the name of the cell
+   * - tile: cell must have ports, got CELL with none
+     - the cell has no port
+   * - tile: common port PORT is not a port of CELL, which has PORTS
+     - a common port is not a port of the cell
+   * - tile: port PORT of CELL must have an area, got {X1 Y1 X2 Y2}
+     - a port of the cell is labelled on a line or a point
+   * - tile: names must give distinct pins, got NAMES, which gives PIN twice
+     - two instances, or an instance and a common port, get the same pin
+   * - tile: cell NAME exists already
+     - a cell of the tile's name is loaded in the session
+   * - tile: orientation must be 0, h, v or 180, got VALUE
+     - tile_site is given any other orientation
+   * - mildlatch: no PATH; build CELL first
+     - read_cell finds no GDS file at PATH
+   * - mildlatch: PATH holds no cell CELL
+     - the GDS file read by read_cell holds no cell of that name
+
+8.7 Picture
+===========
+
+The picture below shows the test instance prim_tile_2x4 of project commit
+0172f4d. It was drawn from the project root by
+``$PYTHON_EXE doc/pictures/draw_layout.py build/gds/prim_tile_2x4.gds
+doc/pictures/tile.png 700 458``. The eight units stand in two rows of four,
+and their p rings share every inner side, so the taps form one grid. In the
+bottom row the gate pad of each unit lies above the transistor, and in the
+top row below it. The two strip vias of each unit in an odd column lie at the
+mirror image of those of its left neighbour.
+
+.. figure:: pictures/tile.png
+   :width: 60%
+
+   prim_tile_2x4, 10.12 um by 6.62 um, drawn by KLayout
+
+-------------------------------------------------------------------------------
+9 puf_sa_bank
+-------------------------------------------------------------------------------
+
+9.1 Description
+===============
+
+puf_sa_bank is a bank of sixteen puf_sa columns in one row, drawn by
+layout/puf_sa_bank.tcl with the tile primitive. Each column keeps its own
+bitline pair and output, BL[K], BLB[K] and Q[K]. RST and SAE are shared by all
+columns on metal5 straps across the bank, and VDD and VSS by the ring sides
+that neighbouring columns share.
+
+The script does not draw puf_sa again. It reads build/gds/puf_sa.gds with
+mildlatch::read_cell (Section 8.1), so the bank holds the very cell that the
+sign-off checks alone. The
+Makefile makes build/gds/puf_sa_bank.gds depend on build/gds/puf_sa.gds, so
+make layout builds puf_sa first.
+
+9.2 Columns and rings
+=====================
+
+The script takes the ports of puf_sa through mildlatch::cell_ports and derives
+the pitch of the columns from the VDD port. VDD is labelled on the metal1 of
+the bottom side of the n ring (Section 5.1.2), which is 11.30 um long and
+0.31 um wide. Its length less its width is the distance between the centre
+lines of the two vertical sides of the ring, 10.99 um, and this is the pitch
+in x. The pitch in y is the height of the bounding box of puf_sa as Magic
+reports it, 32.68 um, which has no effect in a single row.
+
+The tile puf_sa_bank_row holds the sixteen columns with rows 1, columns 16,
+mirror none and common RST, SAE, VDD and VSS, and the script places it at the
+origin of the bank. Every column therefore stands the same way round. The two
+p rings of puf_sa have the same x range as the n ring, so at this pitch the
+vertical sides of all three rings of a column lie exactly on those of its
+neighbours, and the n-wells of neighbours overlap. VDD and VSS of every column
+join those of its neighbours through these shared sides. The VDD and VSS ports
+are labelled on column 0 only, and the other columns reach them along the
+chain of shared sides. The drop along this chain is not measured yet and
+stands on signoff/pending as mildlatch:bank_rail_drop.
+
+Column K has its origin at x = 0.73 + 10.99 K um and y = 16.34 um in the bank.
+Magic reports puf_sa, read from GDS, as reaching from y = -16.34 um to
+16.34 um, while its GDS outline reaches from -16.335 um to 16.335 um. The tile
+starts Magic's box at y = 0, so the GDS outline of the bank spans
+y = 0.005 um to 32.675 um, and x = 0 to 176.63 um.
+
+9.3 Control straps
+==================
+
+The settings of the straps at the top of layout/puf_sa_bank.tcl are given in
+the table below. Heights are measured from the centre line of puf_sa.
+
+.. list-table:: Settings of the straps
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Setting
+     - Value (um)
+     - Sets
+   * - strap_sae
+     - 14.0
+     - height of the SAE straps above and below the centre line
+   * - strap_rst
+     - 10.6
+     - height of the RST straps above and below the centre line
+   * - strap_half
+     - 0.80
+     - half the width of a metal5 strap
+   * - via4_half
+     - 0.59
+     - half the side of a via4 and of its metal4 pad
+   * - via3_half
+     - 0.16
+     - half the side of a via3
+   * - via3_grow
+     - 0.03
+     - reach of the metal4 pad beyond the via3
+   * - rst_shift
+     - 0.38
+     - offset of the via4 of RST from its via3 along x
+
+Four metal5 straps of 1.6 um, the least width of metal5 in the kit's DRC
+deck, run over the whole width of the bank, SAE at 14.0 um and RST at 10.6 um
+above and below the centre line. In the bank they lie at y = 30.34, 26.94,
+5.74 and 2.34 um, and the two straps on each side keep 1.8 um between their
+edges.
+
+mildlatch::port_sites gives, for RST and SAE on the tile, the metal3 column of
+each column of the bank on which puf_sa labels the port, the left column of
+the net's mirrored pair in half_a (Section 5.1.2). At the height of the upper
+strap a via3 stands on that column, with a metal4 pad and a via4 up to the
+strap. The lower strap takes the point image of the same via about the centre
+of the column's bounding box, which is the centre of the latch. Its via
+therefore stands at the mirrored height on the turned copy of the same metal3
+column in half_b, which carries the same net. The lower strap loads the
+turned half of every column in the same way as the upper strap loads the
+first half, so that the pair wiring of puf_sa stays balanced.
+
+The via3 is drawn 0.32 um square and the via4 1.18 um square. These are the
+sizes of the contacts as the kit's Magic rules draw them, which include the
+metal enclosure of the cut, so the GDS holds a via3 cut of 0.20 um and a via4
+cut of 0.80 um. The metal4 pad covers the via4 and reaches at least 0.03 um
+beyond the via3 on every side, and with these sizes it is the square of the
+via4. The via4 of SAE stands over its via3. The via4 of RST stands 0.38 um
+beside its via3, towards the centre line of the column, to the right on the
+upper strap and to the left on the lower, with the via3 near one edge of the
+pad. RST and SAE are labelled on their upper straps over the whole width of
+the bank.
+
+9.4 Ports
+=========
+
+The ports of puf_sa_bank are given in the table below. They follow the ports
+of puf_sa in order, with one pin for each column of BL, BLB and Q, and 52
+ports in all.
+
+.. list-table:: Ports of puf_sa_bank
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Index
+     - Site
+   * - BL[0] to BL[15]
+     - 1 to 16
+     - metal3 column of BL in column K
+   * - BLB[0] to BLB[15]
+     - 17 to 32
+     - metal3 column of BLB in column K
+   * - RST
+     - 33
+     - metal5 strap of RST above the centre line
+   * - SAE
+     - 34
+     - metal5 strap of SAE above the centre line
+   * - Q[0] to Q[15]
+     - 35 to 50
+     - metal3 column of Q on the centre line of column K
+   * - VDD
+     - 51
+     - metal1 of the bottom side of the n ring of column 0
+   * - VSS
+     - 52
+     - metal1 of the side of the upper p ring of column 0 towards the centre
+       line
+
+9.5 Schematic
+=============
+
+xschem/puf_sa_bank.sch and its symbol xschem/puf_sa_bank.sym are written by
+xschem/make_views.tcl, which runs in a plain tclsh and writes its views next to
+itself. The header of each written view names the generator as the file to
+edit. The schematic holds sixteen instances x0 to x15 of puf_sa.sym in one
+row, each with a short wire and a net label on every pin, BL[K], BLB[K], RST,
+SAE, Q[K], VDD and VSS. Each instance is written on its own, never with m= or
+an instance array, because ngspice can drop m= on a subcircuit. Each pin is a
+single name such as BL[3], and no label names a bus range, so xschem keeps
+every name as a plain net. The pins of the schematic follow the order of the
+layout ports. The symbol carries BL, BLB, RST and SAE on its left side, Q on
+its right side, VDD on top and VSS at the bottom.
+
+The same generator writes the schematics and symbols of prim_tile_1x2 and
+prim_tile_2x4 (Section 6.6). tests/views.test checks that the committed views
+equal what the generator writes. make netlist writes
+build/netlist/puf_sa_bank.spice from the schematic, and LVS compares its
+sixteen columns of 44 devices each.
+
+9.6 Size and wiring
+===================
+
+The bank is 176.63 um wide and 32.67 um high, and its area is 5770.5 um2
+(Section 6.3). Fifteen pitches of 10.99 um and one whole column of 11.78 um
+give the width, and 176.63 um times 32.67 um gives the area, equal to the
+figure that LVS reports. The bank takes 360.66 um2 a column, against
+384.85 um2 for puf_sa alone, since each shared ring side saves 0.79 um of
+width.
+
+The extracted wiring of the bank is 2573.4 fF. This is 40.3 fF above sixteen
+times the wiring of puf_sa, 2533.1 fF, and the difference is the straps with
+their pads and vias.
+
+9.7 Errors
+==========
+
+The errors that layout/puf_sa_bank.tcl raises are given in the table below,
+the first two through read_cell. The build wrapper then stops the build of
+the bank (Section 1.4).
+
+.. list-table:: puf_sa_bank errors
+   :header-rows: 1
+   :widths: 58 42
+
+   * - Message
+     - Raised when
+   * - mildlatch: no build/gds/puf_sa.gds; build puf_sa first
+     - the GDS of puf_sa is missing
+   * - mildlatch: build/gds/puf_sa.gds holds no cell puf_sa
+     - the GDS holds no cell of that name
+   * - puf_sa_bank: puf_sa has no VDD port
+     - the cell read has no port VDD to take the pitch from
+   * - puf_sa_bank: NET of column K is not on metal3
+     - RST or SAE of a column is labelled on another layer
+
+9.8 Planted fault
+=================
+
+The planted fault tests/faults/bank_ring_gap.patch places the columns at the
+width of their bounding box, 11.78 um, instead of the pitch of Section 9.2.
+The rings of neighbouring columns then no longer overlap, and their taps stand
+0.36 um apart. The n-wells of neighbours still abut, so VDD of neighbouring
+columns meets only through the well, and VSS only through the substrate. The
+entry bank_ring_gap of signoff/puf_sa.toml applies the patch, rebuilds with
+make layout and expects LVS of puf_sa_bank to fail.
+
+9.9 Picture
+===========
+
+The picture below shows puf_sa_bank of project commit 0172f4d. It was drawn
+from the project root by
+``$PYTHON_EXE doc/pictures/draw_layout.py build/gds/puf_sa_bank.gds
+doc/pictures/puf_sa_bank.png 1600 300``. The sixteen columns stand side by
+side, each with its n-well band across the middle and its two NMOS bands
+above and below, and neighbouring columns share one vertical ring side. At
+this scale the metal5 straps are hard to make out.
+
+.. figure:: pictures/puf_sa_bank.png
+   :width: 100%
+
+   puf_sa_bank, 176.63 um by 32.67 um, drawn by KLayout

@@ -57,6 +57,8 @@ The load on Q covers the input of a scan flip-flop and its wire. The offset, dec
 
 The layout is one half cell and the same half turned by 180 degrees about the centre of the latch, so that each net of a matched pair is the exact point image of its partner (`doc/layout.rst`). The PMOS devices of both halves lie in one n-well band across the centre, enclosed by an n+ ring. The NMOS devices lie in two bands outside it, each enclosed by a p+ ring, and a metal4 strap on the axis joins the two p rings. The rings are the only taps of the block. The input pair is a common-centroid ABBA row of the diffpair primitive in each half, with end dummies tied to TAIL, which gives ABBA over BAAB for the whole block. Each side of both cross-coupled pairs has its units in their own diffusion. The turned half holds a copy of the output buffer, driven by HQ with its output open, which balances the load of the hold latch.
 
+The bank `puf_sa_bank` places 16 columns of `puf_sa` side by side at a pitch of 10.99 um, so that neighbours share the sides of their rings, with RST and SAE on metal5 straps across the bank. It is 176.63 um by 32.67 um, 5770.5 um2, and the library manual describes it in Section 9 (`doc/library.rst`).
+
 ## 5 Repository
 
 The folders of the project are listed below.
@@ -68,7 +70,7 @@ The folders of the project are listed below.
 | benches/ | the ngspice decks of the offset, decision, idle and power-up rows, which signoff runs |
 | model/ | the B-source model of the soft-breakdown cell, its Tcl package, and the batch ngspice runner that it and the bench tests share |
 | check/ | the pair-balance check of the extracted netlist and its ngspice AC comparison |
-| xschem/ | symbols and schematics of puf_sa and the primitives, and `netlist.sh` |
+| xschem/ | symbols and schematics of puf_sa, the 16-column bank puf_sa_bank and the primitives, `make_views.tcl`, which writes the views of the bank and of the tile test instances, and `netlist.sh` |
 | signoff/ | the configuration, the locked limits copy, the pending list, and the configuration of the crossings run that CI does not run |
 | doc/ | the design review record, the bench report, the layout and sizing report, the crossings report, the library manual and the pair-balance check |
 | tests/ | own tests, tests/cases (inputs written here) and tests/faults (planted patches); files taken from elsewhere will go to tests/fixtures |
