@@ -358,7 +358,8 @@ nothing and returns the unit items of the pair for the router (Section 5.2),
 one list per row, bottom row first. NETS is a dict from the terminals DA, GA,
 SA, DB, GB, SB and DUMMY to the nets of the calling cell. A terminal that NETS
 does not name keeps its own name, and a key that is not one of these seven
-terminals is ignored. PREFIX takes the place of U at the start of each unit
+terminals is refused (Section 3.6). The map is built by mildlatch::net_map,
+which mirror_rows shares (Section 7.1). PREFIX takes the place of U at the start of each unit
 name. Every item also carries the key letter, which holds A, B or D. puf_sa
 places its input pair in this way (Section 5.1.2).
 
@@ -1863,13 +1864,16 @@ strips and every gate among the gate pads. The router therefore joins the
 source-drain track and the gate track of REF by one metal1 jumper right of the
 row (Section 5.5), the only jumper of a mirror.
 
-mirror takes its units from mildlatch::mirror_rows PARAMETERS ?PREFIX?, which
-a cell script may also call to place a mirror among other units in rows of its
-own. The procedure checks PARAMETERS as mirror does, draws nothing and returns
-the unit items of the mirror for the router as a list of one row. The items
-are on the nets REF, OUT, S and DUMMY, since mirror_rows takes no net map,
-and each carries the key letter, which holds R, O or D. PREFIX takes the
-place of U at the start of each unit name.
+mirror takes its units from mildlatch::mirror_rows PARAMETERS ?NETS? ?PREFIX?,
+which a cell script may also call to place a mirror among other units in rows
+of its own. The procedure checks PARAMETERS as mirror does, draws nothing and
+returns the unit items of the mirror for the router as a list of one row.
+NETS is a dict from the terminals REF, OUT, S and DUMMY to the nets of the
+calling cell. A terminal that NETS does not name keeps its own name, and a key
+that is not one of these four terminals is refused with the error
+"mirror: unknown terminal TERMINAL in the net map". Each item carries the key
+letter, which holds R, O or D. PREFIX takes the place of U at the start of
+each unit name. tests/unit_rows.test checks the map on both primitives.
 
 A PMOS mirror paints one n-well rectangle over the bounding boxes of all its
 units, which mildlatch::units_bbox returns from the router's result, as
@@ -2023,8 +2027,8 @@ prim_mirror_ratio4 is therefore drawn as the nine units below.
 The errors that mirror raises, beyond those of Section 2.6, are given in the
 table below. The first four carry the error code {MILDLATCH PARAM}, and
 mirror_rows raises them with the same text. mirror_pattern raises the ratio
-error in the same way. The last two are raised while drawing and carry no
-error code.
+error in the same way. The last three carry no error code. The net map error
+comes from mirror_rows, and the other two are raised while drawing.
 
 .. list-table:: mirror errors
    :header-rows: 1
@@ -2042,6 +2046,9 @@ error code.
      - dummies is outside 0 to 4 or not an integer
    * - mirror: cell NAME exists already
      - a cell of that name is loaded in the session
+   * - mirror: unknown terminal TERMINAL in the net map
+     - the net map given to mirror_rows names a key other than REF, OUT, S
+       and DUMMY
    * - mirror: no track for port PORT in NAME
      - the router drew no track for one of the ports
 
@@ -2421,7 +2428,8 @@ the table below. Heights are measured from the centre line of puf_sa.
      - reach of the metal4 pad beyond the via3
    * - rst_shift
      - 0.38
-     - offset of the via4 of RST from its via3 along x
+     - offset of the via4 of RST from its via3 along x, which keeps its pad
+       off the DA column
 
 Four metal5 straps of 1.6 um, the least width of metal5 in the kit's DRC
 deck, run over the whole width of the bank, SAE at 14.0 um and RST at 10.6 um
@@ -2448,7 +2456,10 @@ beyond the via3 on every side, and with these sizes it is the square of the
 via4. The via4 of SAE stands over its via3. The via4 of RST stands 0.38 um
 beside its via3, towards the centre line of the column, to the right on the
 upper strap and to the left on the lower, with the via3 near one edge of the
-pad. RST and SAE are labelled on their upper straps over the whole width of
+pad. Centred on its via3, the pad of RST would reach 0.125 um over the DA
+column left of it, and its image over the DB column. The shift keeps both
+pads clear of the input-pair drains. The kit's DRC passes either way, so the
+shift is a matter of coupling, not of a rule. RST and SAE are labelled on their upper straps over the whole width of
 the bank.
 
 9.4 Ports

@@ -9,9 +9,12 @@
 set columns       16
 set source        [file join build gds puf_sa.gds]
 
-# Control straps on metal5, in um from the centre line of puf_sa.  The
-# via sizes are the drawn contact sizes of the kit's Magic rules, which
-# include the metal enclosure of the cut.
+# Control straps on metal5, in um from the centre line of puf_sa.  Both
+# lie within the reach of the SAE and RST columns and 3.4 um apart, clear
+# of the 3.2 um that metal5 width and space need.  The RST pad is shifted
+# towards the SAE column so that it stays off the DA column beside RST.
+# The via sizes are the drawn contact sizes of the kit's Magic rules,
+# which include the metal enclosure of the cut.
 set strap_sae     14.0
 set strap_rst     10.6
 set strap_half    0.80
@@ -73,10 +76,11 @@ proc strap_via {column_site y shift} {
     mildlatch::rect via4   [expr {$xp - $v4}] [expr {$y - $v4}] [expr {$xp + $v4}] [expr {$y + $v4}]
 }
 
-# Point image about the centre of a column's bounding box
-proc image_site {site centre_x} {
+# Point image about the centre of a column
+proc image_site {site centre_x centre_y} {
     lassign $site layer x1 y1 x2 y2
-    list $layer [expr {2 * $centre_x - $x2}] [expr {-$y2}] [expr {2 * $centre_x - $x1}] [expr {-$y1}]
+    list $layer [expr {2 * $centre_x - $x2}] [expr {2 * $centre_y - $y2}] \
+                [expr {2 * $centre_x - $x1}] [expr {2 * $centre_y - $y1}]
 }
 
 set half [mildlatch::iu $strap_half]
@@ -89,9 +93,9 @@ foreach {net height shift} [list SAE $strap_sae 0 RST $strap_rst $rst_shift] {
         if {[lindex $site 0] ne "metal3"} {
             error "puf_sa_bank: $net of column $index is not on metal3"
         }
-        set centre [expr {$ox + ($cx1 + $cx2) / 2}]
-        strap_via $site [expr {$oy + $y}] $shift
-        strap_via [image_site $site $centre] [expr {$oy - $y}] [expr {-$shift}]
+        set image [image_site $site [expr {$ox + ($cx1 + $cx2) / 2}] $oy]
+        strap_via $site  [expr {$oy + $y}] $shift
+        strap_via $image [expr {$oy - $y}] [expr {-$shift}]
     }
     foreach y_strap [list [expr {$oy + $y}] [expr {$oy - $y}]] {
         mildlatch::rect metal5 $bank_x1 [expr {$y_strap - $half}] $bank_x2 [expr {$y_strap + $half}]

@@ -9,6 +9,22 @@ namespace eval mildlatch {
     variable unit_places [dict create]
 }
 
+# Net of each terminal of a primitive's units: the net that the map
+# names, or the terminal's own name.
+proc mildlatch::net_map {primitive terminals nets} {
+    dict for {terminal net} $nets {
+        if {$terminal ni $terminals} {
+            error "$primitive: unknown terminal $terminal in the net map"
+        }
+    }
+    set map [dict create]
+    foreach terminal $terminals {
+        dict set map $terminal \
+            [expr {[dict exists $nets $terminal] ? [dict get $nets $terminal] : $terminal}]
+    }
+    return $map
+}
+
 # Rows of unit items of a matched pair, bottom row first, for the row
 # router.  nets maps the terminals DA GA SA DB GB SB DUMMY to the nets
 # of the cell that places the rows; a terminal not named keeps its own
@@ -20,16 +36,7 @@ proc mildlatch::diffpair_rows {parameters {nets {}} {prefix U}} {
     set l       [dict get $p l]
     set dummies [dict get $p dummies]
     set pattern [mildlatch::diffpair_pattern [dict get $p fingers] [dict get $p rows]]
-    dict for {terminal net} $nets {
-        if {$terminal ni {DA GA SA DB GB SB DUMMY}} {
-            error "diffpair: unknown terminal $terminal in the net map"
-        }
-    }
-    set terminals [dict create]
-    foreach terminal {DA GA SA DB GB SB DUMMY} {
-        dict set terminals $terminal \
-            [expr {[dict exists $nets $terminal] ? [dict get $nets $terminal] : $terminal}]
-    }
+    set terminals [mildlatch::net_map diffpair {DA GA SA DB GB SB DUMMY} $nets]
 
     set rows {}
     set index 0

@@ -5,9 +5,11 @@
 package provide mildlatch::mirror 1.0
 
 # Unit items of a mirror for the row router, one row.  The reference is
-# diode connected: its drain and every gate are on REF.
-proc mildlatch::mirror_rows {parameters {prefix U}} {
+# diode connected, with its drain and every gate on REF.  nets maps the
+# terminals REF, OUT, S and DUMMY to nets of the calling cell.
+proc mildlatch::mirror_rows {parameters {nets {}} {prefix U}} {
     set p [mildlatch::mirror_check $parameters]
+    set terminals [mildlatch::net_map mirror {REF OUT S DUMMY} $nets]
     set device  [dict get $p device]
     set w       [dict get $p w]
     set l       [dict get $p l]
@@ -24,6 +26,10 @@ proc mildlatch::mirror_rows {parameters {prefix U}} {
             O { lassign {S OUT REF} s d g }
             D { lassign {DUMMY DUMMY DUMMY} s d g }
         }
+
+        set s [dict get $terminals $s]
+        set d [dict get $terminals $d]
+        set g [dict get $terminals $g]
 
         # Right of the row centre the unit is mirrored, as in diffpair
         if {2 * $position >= $count} {
