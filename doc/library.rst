@@ -1529,7 +1529,7 @@ bank, against the netlist that xschem writes from its schematic.
 
 The results are given in the table below. They come from one run of
 signoff run signoff/puf_sa.toml --only drc,lvs,pex -v on a clean clone of
-project commit 98c9d1f, after make -j8 layout netlist had built every layout
+project commit e4064d2, after make -j8 layout netlist had built every layout
 and netlist. The area is the figure that the lvs check reports, and the wiring
 is the capacitance that the pex check extracts. The four cells that the
 earlier runs at commits ae84a99 and d28b2cb covered have the same figures as
@@ -1572,13 +1572,13 @@ in those runs.
    * - prim_tile_1x2
      - pass, no violation
      - pass, 2 devices and 7 ports match
-     - 21.816
-     - 1.7423
+     - 19.71
+     - 1.3646
    * - prim_tile_2x4
      - pass, no violation
      - pass, 8 devices and 25 ports match
-     - 74.888
-     - 6.8415
+     - 66.994
+     - 5.3303
    * - puf_sa
      - pass, no violation
      - pass, 44 devices and 7 ports match
@@ -1590,18 +1590,15 @@ in those runs.
      - 5770.5
      - 2573.4
 
-At commit cd1a9a4 the tile test instances were redrawn to tile prim_guardring
-(Section 6.6). At commit 98c9d1f they tiled a unit cell of their own,
-tile_unit, which held one nfet_01v8 of 1 um over 0.15 um in its own p ring,
-and their rows in the table belong to that version. The redrawn cells have
-the same numbers of devices and ports by construction, and their GDS outlines
-measure 19.71 um2 and 66.994 um2. No sign-off result of the redrawn cells is
-entered here.
+The wiring of each tile lies a little below that of its prim_guardring
+instances taken alone, 1.3646 fF against 2 x 0.69445 = 1.3889 fF for the
+1x2 tile and 5.3303 fF against 8 x 0.69445 = 5.5556 fF for the 2x4 tile,
+because neighbours share one side of their rings.
 
 The run held only these three checks and is therefore no sign-off. It ended
 SIGNOFF PARTIAL, and no planted fault was run. The drc check ran no antenna
-rules and no density rules. make test at commit 98c9d1f, run in a separate
-clean clone with PDK_ROOT set to /opt/pdk, ended with 376 passed, 0 failed.
+rules and no density rules. make test on the same clone, with PDK_ROOT set
+to /opt/pdk, ended with 705 passed, 0 failed.
 Section 9.6 checks the area and the wiring of the bank against those of
 puf_sa.
 
