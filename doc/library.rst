@@ -2092,9 +2092,10 @@ saves a cell whose coordinates are all even in lambda at half the internal
 units. A port labelled on several rectangles keeps its first one.
 mildlatch::cell_rects CELL reads the rectangles that the cell itself paints
 from the same copy. The bounding box of the cell is the one that
-mildlatch::cell_bbox takes from Magic. It leaves out the implant layers that
-Magic adds when it writes GDS, and for a cell read from GDS it can differ from
-the GDS outline by 5 nm (Section 9.2).
+mildlatch::cell_bbox takes from Magic. For a cell drawn in the session it
+leaves out the implant layers that Magic adds when it writes GDS. For a cell
+read from GDS it holds them, and it is 5 nm larger on every side than the GDS
+outline (Section 9.2).
 
 After drawing, the placed instances are recorded in mildlatch::tile_places
 for the tile as a list of {index row column x y orientation}, with the origin
