@@ -2563,7 +2563,12 @@ The rings of neighbouring columns then no longer overlap, and their taps stand
 0.36 um apart. The n-wells of neighbours still abut, so VDD of neighbouring
 columns meets only through the well, and VSS only through the substrate. The
 entry bank_ring_gap of signoff/puf_sa.toml applies the patch, rebuilds with
-make layout and expects LVS of puf_sa_bank to fail.
+make layout and expects LVS of puf_sa_bank to fail. In .ci/run on a clean
+clone of project commit 79d2db9 the faults check reported it caught by
+lvs:puf_sa_bank, which found devices that reach the rest of their net only
+through the well or the substrate. The passing LVS of the bank therefore
+shows that the shared ring sides, not the well or the substrate, join VDD and
+VSS of all 16 columns.
 
 9.9 Picture
 ===========
