@@ -500,3 +500,12 @@ documents, pinned to 2 cores with taskset, ended in 1611 s of wall time and
 35.7 minutes of CPU time, with the same verdict and figures. The faults check
 took 1057 s of that run and the spec check 535 s, against the 60 minute limit
 of CI.
+
+The mirror and tile test instances, the 16-column bank and its fault
+bank_ring_gap added cells and a third fault to CI. .ci/run on a clean clone of
+project commit 79d2db9, with an empty HOME and all 8 cores, ended in 687 s by
+its own count and 38.3 minutes of CPU time. The same commit pinned to 2 cores
+with taskset ended in 1782 s and 39.6 minutes of CPU time, of which the faults
+check took 1175 s. Both ended with the verdict OPEN, only the supply and
+array_read rows failing, every figure of Section 4.1 unchanged, the pair
+balance passed at 0.00% and the own tests at 705 passed, 0 failed.
