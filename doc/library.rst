@@ -55,8 +55,9 @@ setting the units first keeps that warning out of the build logs.
        loose units. It uses no Magic command, so it loads in a plain tclsh.
    * - lib/mildlatch/devices.tcl
      - Conversion between um and internal units, painting of rectangles, new
-       empty cells, the reading of saved .mag files at their magscale and
-       the transistor unit drawn by the kit's generator.
+       empty cells, saved copies of cells and the reading of their .mag files
+       at their magscale, and the transistor unit drawn by the kit's
+       generator.
    * - lib/mildlatch/rows.tcl
      - Vias from via1 to via3, port records, the row placer and track router
        with its mirror maps, placement of subcells, top-cell ports and GDS
@@ -73,8 +74,8 @@ setting the units first keeps that warning out of the build logs.
      - The mirror primitive and the unit row of a mirror for the router.
    * - lib/mildlatch/tile.tcl
      - The tile primitive, the reading of a cell from the GDS file of an
-       earlier build, the ports and rectangles of a cell read back from a
-       saved copy, and the sites and origins of flipped instances.
+       earlier build, the ports of a cell read back from a saved copy, and
+       the sites and origins of flipped instances.
 
 Procedures whose names start with a capital letter (Fail, Merge, CheckMeasure
 and the like) are internal to the library. All other procedures in the
@@ -117,7 +118,8 @@ sky130::DEVICE with the settings given in the table below.
 The gate contact sits on top only, so that the source and drain strips can be
 carried downwards to their tracks without meeting the gate pad. The
 generator returns only a cell name, so the library saves each new unit as a
-.mag file in its scratch folder and reads the rectangles back. From them it
+.mag file with mildlatch::cell_rects, in the folder saved under its scratch
+folder, and reads the rectangles back. From them it
 takes the bounding box, the diffusion box, the gate pad (the metal1 above the
 diffusion) and the left and right source-drain strips (the metal1 left and
 right of the unit's centre). A unit that lacks any of these three stops the

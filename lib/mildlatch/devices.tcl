@@ -114,6 +114,28 @@ proc mildlatch::rects_bbox {list} {
     return [list $llx $lly $urx $ury]
 }
 
+# Saves a copy of a cell of the Magic session in the scratch folder and
+# returns its path, so that a cell read from GDS can be read back as
+# well as one drawn by the library.
+proc mildlatch::saved_copy {cell} {
+    set folder [file join [mildlatch::scratch_folder] saved]
+    file mkdir $folder
+    set parent [cellname list self]
+    load $cell
+    cellname filepath $cell $folder
+    save
+    if {$parent ne ""} {
+        load $parent
+    }
+    file join $folder $cell.mag
+}
+
+# Rectangles painted in the cell itself, subcells left out, as a dict of
+# layer -> list in internal units.
+proc mildlatch::cell_rects {cell} {
+    mildlatch::read_mag_rects [mildlatch::saved_copy $cell]
+}
+
 # ---------------------------------------------------------------------
 # Single-finger unit
 # ---------------------------------------------------------------------
@@ -143,14 +165,12 @@ proc mildlatch::unit {device w l} {
         error "mildlatch: the kit generator drew no cell for $full w=$w l=$l"
     }
 
-    set folder [mildlatch::scratch_folder]
-    load $cell
-    cellname filepath $cell $folder
-    save
+    # The edit cell from before the generator ran is loaded again,
+    # whichever cell the generator left in its place.
+    set rects [mildlatch::cell_rects $cell]
     if {$parent ne ""} {
         load $parent
     }
-    set rects [mildlatch::read_mag_rects [file join $folder $cell.mag]]
 
     set diff {}
     foreach layer {pdiff ndiff pdiffc ndiffc} {

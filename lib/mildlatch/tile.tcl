@@ -40,30 +40,9 @@ proc mildlatch::read_mag_ports {path} {
     return $ports
 }
 
-# Saves a copy of a cell of the Magic session in the scratch folder and
-# returns its path, so that a cell read from GDS can be read back as
-# well as one drawn by the library.
-proc mildlatch::saved_copy {cell} {
-    set folder [file join [mildlatch::scratch_folder] saved]
-    file mkdir $folder
-    set parent [cellname list self]
-    load $cell
-    cellname filepath $cell $folder
-    save
-    if {$parent ne ""} {
-        load $parent
-    }
-    file join $folder $cell.mag
-}
-
+# Ports of a cell in the Magic session, read from a saved copy
 proc mildlatch::cell_ports {cell} {
     mildlatch::read_mag_ports [mildlatch::saved_copy $cell]
-}
-
-# Rectangles painted in the cell itself, subcells left out, as a dict of
-# layer -> list in internal units.
-proc mildlatch::cell_rects {cell} {
-    mildlatch::read_mag_rects [mildlatch::saved_copy $cell]
 }
 
 # Reads a cell with its subcells from the GDS file of an earlier build,
@@ -136,8 +115,7 @@ proc mildlatch::tile {name parameters} {
         error "tile: cell $name exists already"
     }
 
-    # Ports of the cell
-    # A port labelled on several rectangles keeps its first one.
+    # Ports of the cell, each on its first rectangle
     set ports {}
     set seen {}
     foreach port [lsort -integer -index 1 [mildlatch::cell_ports $cell]] {
