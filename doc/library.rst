@@ -1825,8 +1825,10 @@ degrees (Section 8.4). The rings of all eight instances overlap on their
 shared sides and form one grid of tap lines, which carries SUB from the bottom
 side of instance 0, where it is labelled, to every unit. Magic reports
 prim_guardring, read from GDS, 5 nm larger on every side than its GDS
-outline, so the outline of each tile starts at x = y = 0.005 um. prim_tile_1x2
-measures 5.40 um by 3.65 um and prim_tile_2x4 10.12 um by 6.62 um.
+outline, so the outline of each tile starts at x = y = 0.005 um. The GDS
+outlines of the build at commit 0172f4d measure 5.40 um by 3.65 um for
+prim_tile_1x2 and 10.12 um by 6.62 um for prim_tile_2x4, whose products are
+the areas that the sign-off run of Section 6.3 reports.
 
 The schematics xschem/primitives/prim_tile_1x2.sch and prim_tile_2x4.sch and
 their symbols are written by xschem/make_views.tcl (Section 9.5). Each holds
@@ -2531,8 +2533,10 @@ figure that LVS reports. The bank takes 360.66 um2 a column, against
 width.
 
 The extracted wiring of the bank is 2573.4 fF. This is 40.3 fF above sixteen
-times the wiring of puf_sa, 2533.1 fF, and the difference is the straps with
-their pads and vias.
+times the wiring of puf_sa, 2533.1 fF, both figures from the run of
+Section 6.3. The difference is what the straps with their pads and vias add,
+less what the shared ring sides save. The two parts were not extracted
+apart.
 
 9.7 Errors
 ==========
