@@ -145,7 +145,7 @@ of mild-latch architecture that now carries the fix.
        (Section 3.2).
      - The supply and array_read rows of the array bench, and the bank rail
        bench.
-     - Open, bench not built yet (step 3).
+     - Open, bench not built yet (step 5).
    * - R5
      - Bisection by alterparam and reset parses the kit models again at every
        step, 2,880 times with the half-width fault, for an estimated
