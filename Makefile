@@ -22,7 +22,7 @@ ARRAY     := build/model/puf_array16.spice build/model/puf_array16.map
 
 export PDK_ROOT PDK
 
-.PHONY: all layout netlist array draw signoff balance clean
+.PHONY: all layout netlist array draw signoff balance wiring clean
 
 all: signoff
 
@@ -118,6 +118,17 @@ MIRROR    := hq hqb nr ns q qb
 balance: layout netlist
 	signoff extract signoff/puf_sa.toml puf_sa
 	$(TCLSH) check/pair_balance.tcl -mirror '$(MIRROR)' build/extracted/puf_sa.spice
+
+# ---------------------------------------------------------------------
+# Wiring corners
+# ---------------------------------------------------------------------
+
+# Judges the values of the last full sign-off run and builds nothing. At
+# tt the wiring factor is 1.0, so both decision rows must read alike.
+wiring:
+	$(TCLSH) check/wiring_unity.tcl build/signoff/puf_sa/spec/values.csv
+	$(TCLSH) check/wiring_factors.tcl -gds build/gds/puf_sa.gds -cell puf_sa \
+	    -netlist build/extracted/puf_sa.spice -folder build/wiring
 
 clean:
 	rm -rf build

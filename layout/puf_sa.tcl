@@ -39,7 +39,7 @@ proc unit {name device w l left right gate} {
 set input_row [concat \
     [list [unit MTA   $pfet_hvt 3    0.35  VDD   TAIL  SAEB]] \
     [lindex [mildlatch::diffpair_rows {
-        device pfet_01v8  w 3  l 0.35  fingers 2  rows 1  dummies 1
+        device pfet_01v8  w 3  l 0.25  fingers 2  rows 1  dummies 1
     } {DA DA  GA BL  SA TAIL  DB DB  GB BLB  SB TAIL  DUMMY TAIL} MI] 0] \
     [list [unit MTB   $pfet_hvt 3    0.35  TAIL  VDD   SAEB]]]
 

@@ -29,6 +29,14 @@ if {[llength $::runner::options] > 0
 # ::argv on first use and takes the folder name for a bad flag.
 tcltest::configure -singleproc 1 {*}$::runner::options
 
+# Scratch folders of the cases go under TMPDIR or /tmp, since tcltest would
+# otherwise make them in the working folder, the project root.
+if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
+    tcltest::configure -tmpdir $::env(TMPDIR)
+} else {
+    tcltest::configure -tmpdir /tmp
+}
+
 # Test files then hold their counts for the closing cleanupTests call.
 set ::tcltest::testSingleFile false
 

@@ -288,7 +288,7 @@ C {lab_pin.sym} 770 -830 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 860 -730 0 0 {name=l18 sig_type=std_logic lab=TAIL}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -640 0 0 {name=M1[3:0]
 W=3
-L=0.35
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -339,7 +339,7 @@ C {lab_pin.sym} 630 -350 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 -270 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -640 0 0 {name=M2[3:0]
 W=3
-L=0.35
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -390,7 +390,7 @@ C {lab_pin.sym} 930 -350 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -270 0 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -640 0 0 {name=MDUM[3:0]
 W=3
-L=0.35
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -1,0 +1,12 @@
+* ---------------------------------------------------------------------
+* header_high.spice    Header of the ss corner, cap high
+* ---------------------------------------------------------------------
+
+.param corner_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ss.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__cap_vpp.model.spice
+.temp -40
+.param vdd=1.6

@@ -1,0 +1,10 @@
+* ---------------------------------------------------------------------
+* header_low.spice    Header of the ff corner, cap low
+* ---------------------------------------------------------------------
+
+.param corner_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ff.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low__lin.spice
+.temp 125
+.param vdd=1.95

@@ -1,0 +1,4 @@
+* ---------------------------------------------------------------------
+* res_typical__cap_typical.spice    Empty wiring corner for the stand-in runs
+* ---------------------------------------------------------------------
+

@@ -39,7 +39,11 @@ The pair-balance check compares the nets of each matched pair in the extracted n
 
     make balance
 
-`make layout` builds only the GDS files. The build step of a planted fault makes only the GDS files that its check reads, for example `make -j4 build/gds/puf_sa.gds`. `.ci/run` runs `make test`, then `make`, then `make balance`, prints `signoff/pending`, and fails unless the sign-off verdict is PASS or OPEN and the pair balance passes. It runs with an empty HOME.
+signoff applies no wiring-capacitance corner to the netlist that Magic extracts, so the command bench `decision_wiring` scales every wiring capacitor of that netlist by factors taken from the kit's OpenRCX max and min rule files and runs the decision deck on the copy. The project's row `decision_time_wiring` holds it to the decision-time limit (layout report, Section 6). At tt the factor is 1.0, so that row must read exactly as `decision_time`. The command below checks this on the values of the last full sign-off run and then prints the factors per layer and per net.
+
+    make wiring
+
+`make layout` builds only the GDS files. The build step of a planted fault makes only the GDS files that its check reads, for example `make -j4 build/gds/puf_sa.gds`. `.ci/run` runs `make test`, then `make`, then `make balance` and `make wiring`, prints `signoff/pending`, and fails unless the sign-off verdict is PASS or OPEN and both checks pass. It runs with an empty HOME.
 
 `make array` rebuilds the 16x16 model array from its seed into `build/model/` and fails if it differs from the committed copy in `model/`. The command below reads the array of another seed with the same bench at one corner and prints its bit errors. It is a score of the design and not a gate, so CI does not run it.
 
@@ -79,9 +83,9 @@ The folders of the project are listed below.
 |---|---|
 | lib/ | the Magic Tcl primitive library (`lib/mildlatch.tcl` loads it) |
 | layout/ | one Magic Tcl build script per cell, and the batch wrapper `build.tcl` |
-| benches/ | the ngspice decks of the offset, decision, idle and power-up rows, and the command bench `bank_rail.tcl` of the bank's rail drop, which signoff runs |
+| benches/ | the ngspice decks of the offset, decision, idle and power-up rows, and the command benches `bank_rail.tcl` of the bank's rail drop and `decision_wiring.tcl` of the decision time at the kit's wiring corners, which signoff runs |
 | model/ | the B-source model of the soft-breakdown cell, its Tcl package, the batch ngspice runner that it and the bench tests share, the array generator `puf_array.tcl`, and the generated array `puf_array16.spice` with its expected bits `puf_array16.map` |
-| check/ | the pair-balance check of the extracted netlist and its ngspice AC comparison |
+| check/ | the pair-balance check of the extracted netlist and its ngspice AC comparison, the wiring factors of the kit's capacitance corners and the check that the wiring bench at factor 1.0 reads as the decision row |
 | xschem/ | symbols and schematics of puf_sa, the 16-column bank puf_sa_bank and the primitives, the array testbench `array_tb.sch` and the array symbol `puf_array16.sym`, `make_views.tcl`, which writes the views of the bank, of the tile test instances and of the array testbench, and `netlist.sh` |
 | signoff/ | the configuration, the locked limits copy, the pending list, and the configuration of the crossings run that CI does not run |
 | doc/ | the design review record, the bench report, the layout and sizing report, the crossings report, the library manual and the pair-balance check |
