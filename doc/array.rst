@@ -208,13 +208,13 @@ gate, and CI does not run it.
 The README gives the command that opens the testbench in xschem. Its netlist
 then holds the schematic of puf_sa and the kit's tt models. xschem in batch
 mode, with the kit's xschemrc and the project's xschem folder on its library
-path, wrote such a netlist, and ngspice alone read the committed array with
-it at bit_errors = 0, energy_fj = 392.4 fJ and hard-cell differences of
-184.0 mV to 185.7 mV in magnitude, all at tt without wiring capacitance, in
-83 s on one thread. The README's command also opened the schematic in an
-xschem window under Xvfb, which drew the array symbol, the sixteen puf_sa,
-their loads and the sources. Netlist and Simulate were not pressed in that
-window.
+path, wrote such a netlist from the schematic of project commit 91cf794,
+and ngspice alone read the committed array with it at bit_errors = 0,
+energy_fj = 389.6 fJ and hard-cell differences of 188.7 mV to 189.0 mV in
+magnitude, all at tt without wiring capacitance, in 125 s on one thread. The
+README's command also opened the schematic in an xschem window under Xvfb,
+which drew the array symbol, the sixteen puf_sa, their loads and the sources.
+Netlist and Simulate were not pressed in that window.
 
 -------------------------------------------------------------------------------
 3 Tests of the bench
@@ -267,9 +267,10 @@ in the table below.
 
 The figures of the array bench at each corner are given in the table below.
 They come from the sign-off run of Section 8, the CI run of project commit
-5122d54 on the netlist that signoff extracts from the compact layout. Every
+91cf794 on the netlist that signoff extracts from the compact layout. Every
 corner read the same sixteen words, equal to the expected words of the map,
-and every bit held its value until the next SAE rose.
+and every bit held its value until the next SAE rose. The wall time of a run
+is taken from the file times of its deck and its log.
 
 .. list-table:: Array bench at each corner
    :header-rows: 1
@@ -291,14 +292,14 @@ and every bit held its value until the next SAE rose.
      - 0
      - array_read, at most 0, met
    * - energy_fj, fJ
-     - 698.07
-     - 585.91
-     - 796.70
+     - 691.81
+     - 583.19
+     - 791.86
      - energy_per_bit, stretch
    * - wall time of the run in CI, s
-     - 154
-     - 176
-     - 176
+     - 272
+     - 295
+     - 284
      -
 
 The supply row is met at ss with no margin, because its figure is the
@@ -328,12 +329,10 @@ figure is also the energy of one puf_sa for one read. The word lines and the
 cells have sources of their own and are not counted.
 
 The figures at the three corners are given in the table below. They come from
-``signoff sim signoff/puf_sa.toml array --corner tt`` and the same command at
-ss and ff, on the puf_sa and the model array of project commit 8ea42eb. The
-sign-off run of Section 8 gave the same three figures. This section calls
-them the sign-off runs.
+the sign-off run of Section 8, on the puf_sa of project commit 91cf794 and
+the committed model array. This section calls that run the sign-off run.
 
-.. list-table:: Energy per bit of the sign-off runs
+.. list-table:: Energy per bit of the sign-off run
    :header-rows: 1
    :widths: 16 16 16 26 26
 
@@ -345,24 +344,24 @@ them the sign-off runs.
    * - tt
      - 1.80 V
      - 27 C
-     - 698.07 fJ
-     - 387.8 fC
+     - 691.81 fJ
+     - 384.3 fC
    * - ss
      - 1.60 V
      - 125 C
-     - 585.91 fJ
-     - 366.2 fC
+     - 583.19 fJ
+     - 364.5 fC
    * - ff
      - 1.95 V
      - -40 C
-     - 796.70 fJ
-     - 408.6 fC
+     - 791.86 fJ
+     - 406.1 fC
 
-The charge per bit changes by only 6% from ss to tt and 5% from tt to ff, so
+The charge per bit changes by only 5% from ss to tt and 6% from tt to ff, so
 the energy goes nearly with the square of the supply, as that of a switched
 capacitance does.
-The tt figure scaled by the square of the supply would give 551.6 fJ at ss and
-819.3 fJ at ff. The check below was made at tt only.
+The tt figure scaled by the square of the supply would give 546.6 fJ at ss and
+811.9 fJ at ff. The check below was made at tt only.
 
 5.2 Method of the hand sum
 ==========================
@@ -377,7 +376,9 @@ one to VDD. A coupling between two nodes that VDD charges together costs
 nothing, and a coupling to a node that moves the other way counts the swing of
 both. The script doc/hand/energy_nodes.tcl does this for every capacitance of
 the extracted netlist, event by event, and was run as ``tclsh
-doc/hand/energy_nodes.tcl -initial 0101111010110100 -simulated 698.07``. The
+doc/hand/energy_nodes.tcl -initial 1111111111111111 -simulated 691.81``. It
+reads build/extracted/puf_sa.spice, which make balance writes and which at
+project commit 91cf794 equals the netlist of the sign-off run. The
 own tests (energy_nodes.test) check its count of bit changes on the committed
 map, its junction charge against hand values and its refusal of a garbled map
 or command line, without the extracted netlist or the kit.
@@ -433,7 +434,7 @@ which that charge leaves out. One unit of the tail switch, pfet_01v8_hvt
 against 8.93 fF for W L Cox with both overlaps, because its gate sees only
 depletion over the part of the swing where the device is off. The dummies of the
 input pair have gate, drain and source on TAIL and never invert, so they count
-at their bulk charge, 2.20 fF a unit over the swing of TAIL.
+at their bulk charge, 1.78 fF a unit over the swing of TAIL.
 
 Three charges are not those of a two-terminal capacitance and have rows of
 their own.
@@ -444,7 +445,7 @@ their own.
   not count, but the kick comes from VDD through the tail switch and is lost
   to ground when RST resets the bitlines. It counts as the capacitance of the
   bitline to the nets that stand still in the evaluate window (the 16 fF of
-  the cells, 3.35 fF of wiring and the reset device) times the rise of the
+  the cells, 3.29 fF of wiring and the reset device) times the rise of the
   bitline. Couplings of the bitlines to TAIL, DA, DB, LA and LB belong to
   that rise and are not counted again.
 * The tail switch forms its channel from VDD when SAEB falls. When SAEB
@@ -455,24 +456,27 @@ their own.
   11.7 fC a read.
 
 The partial swings were taken from the node voltages of a copy of the tt
-sign-off deck, the phase run of Section 5.5, as means over all columns and
-reads. TAIL rests at 0.873 V when SAE rises, so it swings 0.927 V (it rests at
-0.891 V in reads 1 to 15 and at 0.602 V in read 0, which starts from the
-operating point). The bitline of the broken oxide then stands 0.34 V above
-the other. Over the evaluate window the bitline on the leakage side rises by
-0.567 V and the bitline of the broken oxide by 0.369 V, which includes what
-its cell adds in those 5 ns, so that kick is an upper bound. The losing latch
-node peaks at 0.183 V. When the hold latch changes, the NOR2 stack node on
-the side whose node falls drops by 0.75 V, to about 1.05 V in column 0.
+sign-off deck of project commit 5122d54, the phase run of Section 5.5, as
+means over all columns and reads. TAIL rested at 0.873 V when SAE rose, so it
+swung 0.927 V (it rested at 0.891 V in reads 1 to 15 and at 0.602 V in read
+0, which starts from the operating point). The bitline of the broken oxide
+then stood 0.34 V above the other. Over the evaluate window the bitline on
+the leakage side rose by 0.567 V and the bitline of the broken oxide by
+0.369 V, which includes what its cell adds in those 5 ns, so that kick is an
+upper bound. The losing latch node peaked at 0.183 V. When the hold latch
+changed, the NOR2 stack node on the side whose node falls dropped by 0.75 V,
+to about 1.05 V in column 0. The script holds these swings as constants. They
+were not measured again on the deck of project commit 91cf794, whose input
+pair is 0.25 um long instead of 0.35 um.
 
 The hold latch, Q and the dummy buffer output switch only when the bit
 differs from the previous read of the column. That part is counted from the
 committed map of seed 1. The hold
-latches of the tt sign-off run start in the state of its operating point, Q
-of columns 0 to 15 being 0101111010110100, so 6 columns change in the first
-read. With the 15 changes from row to row of each column, 58 reads set Q and
-60 clear it, 118 changes in 256 reads. A start with every Q at 0 or every Q
-at 1 moves the hand sum by at most 2.2 fJ.
+latches of the tt sign-off run start in the state of its operating point,
+with Q at 1 in all sixteen columns, so the 7 columns whose first bit is 0
+change in the first read. With the 15 changes from row to row of each column,
+55 reads set Q and 64 clear it, 119 changes in 256 reads. A start with every
+Q at 0 would raise the hand sum by 2.1 fJ.
 
 5.3 Node table
 ==============
@@ -499,21 +503,21 @@ twice.
      - Energy, fJ per bit
      - Share
    * - SAEB
-     - 28.57
+     - 28.34
      - 23.90
      - 1.92
      - 1.800
      - 1
-     - 214.15
-     - 33.8%
+     - 213.23
+     - 33.9%
    * - TAIL
-     - 16.44
-     - 8.81
+     - 16.35
+     - 7.13
      - 45.46
      - 0.927
      - 1
-     - 104.94
-     - 16.6%
+     - 100.45
+     - 16.0%
    * - tail switch channel, drain share
      -
      -
@@ -523,28 +527,28 @@ twice.
      - 27.70
      - 4.4%
    * - DA and DB, each
-     - 11.35
+     - 11.52
      - 0
      - 6.57
      - 1.800
      - 2
-     - 82.77
-     - 13.1%
+     - 83.75
+     - 13.3%
    * - latch node, winning side
      - 16.11
      - 10.57
      - 2.52
      - 1.800
      - 1
-     - 90.15
-     - 14.2%
+     - 90.25
+     - 14.4%
    * - latch node, losing side
      - 16.11
      - 10.57
      - 2.52
      - 0.183
      - 1
-     - 0.10
+     - 0.17
      - 0.0%
    * - latch PMOS channel, losing gate
      -
@@ -553,62 +557,62 @@ twice.
      - 1.800
      - 1
      - 21.09
-     - 3.3%
+     - 3.4%
    * - bitline kick, leakage side
-     - 19.35
+     - 19.29
      - 0.10
      - 0.26
      - 0.567
      - 1
-     - 20.12
+     - 20.06
      - 3.2%
    * - bitline kick, broken side
-     - 19.35
+     - 19.29
      - 0.10
      - 0.26
      - 0.369
      - 1
-     - 13.09
+     - 13.05
      - 2.1%
    * - hold-latch node ending high
-     - 13.68
+     - 13.69
      - 8.08
      - 2.13
      - 1.800
-     - 0.461
-     - 23.04
-     - 3.6%
+     - 0.465
+     - 23.22
+     - 3.7%
    * - hold-latch node ending low
-     - 13.68
+     - 13.69
      - 8.08
      - 2.13
      - 1.800
-     - 0.461
-     - 14.13
-     - 2.2%
+     - 0.465
+     - 14.22
+     - 2.3%
    * - NOR2 stack nodes
-     - 3.10
+     - 3.11
      - 0
      - 3.33
      - 0.750
-     - 0.461
-     - 4.56
+     - 0.465
+     - 4.59
      - 0.7%
    * - Q and its load
-     - 15.20
+     - 15.26
      - 0
      - 1.38
      - 1.800
-     - 0.227
-     - 12.22
+     - 0.215
+     - 11.91
      - 1.9%
    * - QB, dummy buffer output
-     - 5.20
+     - 5.26
      - 0
      - 1.38
      - 1.800
-     - 0.234
-     - 4.88
+     - 0.250
+     - 4.98
      - 0.8%
    * - Total
      -
@@ -616,7 +620,7 @@ twice.
      -
      -
      -
-     - 632.95
+     - 628.68
      - 100%
 
 SAEB is charged by the SAE inverter on every read. Its 23.90 fF of gate is
@@ -629,41 +633,49 @@ on every read, since the input pair charges the losing side's drain as well
 once TAIL is up. The losing latch node costs almost nothing, because its
 couplings to the winning side lift it, and the latch NMOS returns that
 charge to ground. The node ending low in a change of the hold latch costs
-14.13 fJ, the charge that VDD gives its PMOS gates, its PMOS junctions and its
+14.22 fJ, the charge that VDD gives its PMOS gates, its PMOS junctions and its
 wiring to VDD as it falls.
 
-A read in which the hold latch keeps its bit takes 570.23 fJ in the hand sum,
-a read that sets Q 722.76 fJ and one that clears it 690.36 fJ. The bit
-changes therefore add 62.71 fJ per bit on this map. By kind, wiring takes
-257.50 fJ of the sum, gates 145.15 fJ and the two channel rows 48.79 fJ,
-junctions 140.95 fJ, the bitline kick 33.22 fJ and the 10 fF load on Q
-7.34 fJ.
+A read in which the hold latch keeps its bit takes 565.83 fJ in the hand sum,
+a read that sets Q 718.47 fJ and one that clears it 686.07 fJ. The bit
+changes therefore add 62.85 fJ per bit on this map. By kind, wiring takes
+256.35 fJ of the sum, gates 142.46 fJ and the two channel rows 48.79 fJ,
+junctions 141.01 fJ, the bitline kick 33.11 fJ and the 10 fF load on Q
+6.96 fJ. Against the netlist of project commit 5122d54, whose input pair was
+0.35 um long, the gate of TAIL fell from 8.81 fF to 7.13 fF with the shorter
+dummies, and the hand sum of TAIL from 104.94 fJ to 100.45 fJ.
 
 5.4 Total against the simulation
 ================================
 
-The hand sum is 632.95 fJ per bit against the 698.07 fJ of the tt sign-off
-run, a ratio of 0.907. SAEB agrees within 3% with the charge of the SAE
-inverter in the split run, and the largest loads of TAIL and of the winning
-latch node agree within 8% with the node run (Section 5.6), so the check
-would catch a factor of 2 in the figure or in any large node. The hand sum
-falls short mainly because it leaves out the current that the tail switch
-conducts while the resets are already on, and the depletion charge under the
-input pair.
+The hand sum is 628.68 fJ per bit against the 691.81 fJ of the tt sign-off
+run, a ratio of 0.909. On the netlist of project commit 5122d54 it was
+632.95 fJ against 698.07 fJ, a ratio of 0.907. On that netlist SAEB agreed
+within 3% with the charge of the SAE inverter in the split run, and the
+largest loads of TAIL and of the winning latch node agreed within 8% with the
+node run (Section 5.6), so the check would catch a factor of 2 in the figure
+or in any large node. The hand sum falls short mainly because it leaves out
+the current that the tail switch conducts while the resets are already on,
+and the depletion charge under the input pair.
 
-The three largest nodes are SAEB with 214.15 fJ (33.8% of the hand sum, 30.7%
-of the simulated figure), TAIL with 104.94 fJ (16.6%, 15.0%) and the winning
-latch node with 90.15 fJ (14.2%, 12.9%). DA and DB together take 82.77 fJ.
+The three largest nodes are SAEB with 213.23 fJ (33.9% of the hand sum, 30.8%
+of the simulated figure), TAIL with 100.45 fJ (16.0%, 14.5%) and the winning
+latch node with 90.25 fJ (14.4%, 13.0%). DA and DB together take 83.75 fJ.
 With the channel of the tail switch, SAEB and TAIL, the two nodes of the tail
-switch, take 346.79 fJ, 55% of the hand sum.
+switch, take 341.38 fJ, 54% of the hand sum.
 
 5.5 Energy per phase
 ====================
 
-The phase run is a copy of the deck and cell netlist of the tt sign-off run
+The phase run, and the split run and node run of Section 5.6, were made on
+the tt sign-off deck of project commit 5122d54, whose input pair was 0.35 um
+long, and were not repeated on 91cf794. Their hand-sum columns are those of
+the script on the netlist of that commit, 632.95 fJ per bit in all.
+
+The phase run is a copy of the deck and cell netlist of that tt sign-off run
 with the current of Vdd integrated over each phase of each read, run with
 ngspice 45 on one thread in a scratch folder. It gives energy_fj = 698.07 fJ,
-the figure of the sign-off run. The split is given in the table below, with
+the figure of that sign-off run. The split is given in the table below, with
 that of the hand sum, in fJ per bit. The phases are those of mild-latch
 architecture, Section 1.4, and the edges of RST and SAE at the start of a
 phase belong to that phase.
@@ -818,16 +830,17 @@ regenerates.
 5.7 TAIL junction in the extracted netlist
 ==========================================
 
-The extracted netlist gives the source of the dummy X11 of the input pair an
-area of 17.4 um2 and a perimeter of 131.6 um. That is the total p+ area and
-perimeter of the node TAIL in the extraction file that the sign-off run
-wrote. The 16 other drains and sources on TAIL carry 0.87 um2 and 6.58 um
-each as well, 13.92 um2 in all, so the netlist gives TAIL 31.32 um2 of
-junction where the extraction file has 17.4 um2. The source of X11 takes
-22.60 fF over the swing of TAIL, and would take 4.76 fF if it held only the
-3.48 um2 and 26.32 um that the other terminals leave. The 17.8 fF in excess
-cost 29.8 fJ per bit at tt, 4.3% of the figure, and load TAIL in the decision
-benches as well.
+The extracted netlist of project commit 91cf794 gives the source of the dummy
+X9 of the input pair an area of 17.4 um2 and a perimeter of 131.6 um. That is
+the total p+ area and perimeter of the node TAIL in the extraction file that
+the sign-off run wrote. The 16 other drains and sources on TAIL carry 0.87 um2
+and 6.58 um each as well, 13.92 um2 in all, so the netlist gives TAIL
+31.32 um2 of junction where the extraction file has 17.4 um2. The source of X9
+takes 22.60 fF over the swing of TAIL, and would take 4.76 fF if it held only
+the 3.48 um2 and 26.32 um that the other terminals leave. The 17.8 fF in
+excess cost 29.8 fJ per bit at tt, 4.3% of the figure, and load TAIL in the
+decision benches as well. The netlist of project commit 5122d54 gave the same
+areas and perimeters, with the total on the source of the dummy X11.
 
 The extraction file gives the first terminal of each dummy no area, and
 ext2spice appears to have filled the first such terminal with the total of
@@ -847,8 +860,9 @@ whose junction of 45 fF swings through 0.93 V on every read. It has no room
 either for both drain nodes and one latch node going to the full supply on
 every read whatever the bit, for the kick of the bitlines, or for the current
 of the tail switch into the resets. SAEB and the nodes that the tail switch
-feeds take 574 fJ of the hand sum and 640 fJ in the split run, before the hold
-latch, Q and the buffers are counted.
+feeds take 570 fJ of the hand sum, and took 640 fJ in the split run on the
+netlist of project commit 5122d54, before the hold latch, Q and the buffers
+are counted.
 
 The hand sum was made at tt on the extracted netlist of the sign-off run and
 the map of seed 1 only. ss and ff, the schematic netlist and other seeds were
@@ -879,32 +893,34 @@ the offset bench. Both come from the sign-off run of Section 8.
      - Offset mean +- 3 sigma, mV
      - Least margin
    * - tt
-     - 157.7
-     - -157.6
-     - -155.8
-     - 155.8
-     - 15.89
-     - 9.8
+     - 160.6
+     - -160.5
+     - -160.2
+     - 160.1
+     - 19.01
+     - 8.4
    * - ss
-     - 55.9
-     - -55.9
-     - -55.5
-     - 55.5
-     - 16.13
-     - 3.4
+     - 57.9
+     - -57.9
+     - -57.9
+     - 57.9
+     - 19.81
+     - 2.9
    * - ff
-     - 269.3
-     - -269.1
-     - -269.4
-     - 269.4
-     - 17.62
-     - 15.3
+     - 272.7
+     - -272.5
+     - -273.5
+     - 273.5
+     - 19.13
+     - 14.2
 
 Each hard cell reads its own bit, with BL higher for a 1 and BLB higher for
 a 0, and each difference exceeds the offset bound of its corner by the factor
-in the last column. The least margin is at ss, where the supply is lowest and
+in the last column. With the input pair 0.35 um long, in the CI run of project
+commit 5122d54, the bounds were 15.89 mV, 16.13 mV and 17.62 mV and the least
+margin was 3.4. The least margin is at ss, where the supply is lowest and
 the weakest broken oxide gives 117 nA at 0 V of bitline. Its difference of
-about 56 mV is close to the 70 mV that the review of the plan estimated for
+about 58 mV is close to the 70 mV that the review of the plan estimated for
 that corner (Design review of the read-path plan, findings after the fixes).
 The differences are measured on the nominal wiring, and the offsets on the
 nominal wiring with mismatch, so the margin at the kit's wiring extremes is
@@ -1012,15 +1028,18 @@ signoff extract of puf_sa_bank alone took 18.5 s to 18.9 s of wall time with
 parasitics rc, against 5.5 s without, on the bank before its supply straps.
 That rc netlist held the 800 devices of the bank, about 32,000 resistors and
 10,644 capacitors in 43,500 lines. The rc netlist of the bank with its supply
-straps, in the sign-off run of Section 8, holds the same 800 devices, 33,250
-resistors and 10,836 capacitors in 44,890 lines.
+straps held the same 800 devices, 33,250 resistors and 10,836 capacitors in
+44,890 lines in the CI run of project commit 5122d54. With the input pair of
+0.25 um, in the sign-off run of Section 8, it holds 800 devices, 32,619
+resistors and 10,964 capacitors in 44,387 lines.
 
 The rc extraction of the same GDS does not always give the same resistor
-network. Eight extractions of the strapped bank from GDS files with equal
-geometry and labels, in three clean clones and in the work tree, gave four
-different sets of resistor values. Five of them, among them those of three
-CI runs on clean clones, gave one and the same set. The bench gave
-0.6282% at tt on the netlists of the CI runs, 0.6281% on an earlier netlist of the
+network. Eight extractions of the strapped bank with its input pair of
+0.35 um, from GDS files with equal geometry and labels, in three clean clones
+and in the work tree, gave four different sets of resistor values. Five of
+them, among them those of three CI runs on clean clones, gave one and the
+same set. The bench gave 0.6282%
+at tt on the netlists of the CI runs, 0.6281% on an earlier netlist of the
 work tree and 0.6538% on a later one, so the figure moves by about 0.03% of
 the supply from one extraction to the next. That is far inside the 3% goal,
 but the figure is not repeatable to its printed digits. The extraction is
@@ -1047,50 +1066,55 @@ corner includes its rc extraction.
      - ff
      - Goal
    * - rail_drop_pct, %
-     - 0.63
-     - 0.43
+     - 0.64
+     - 0.44
      - 0.81
      - at most 3
    * - vdd_drop_pct, %
-     - 0.17
-     - 0.12
-     - 0.23
+     - 0.18
+     - 0.13
+     - 0.22
      -
    * - vss_rise_pct, %
      - 0.50
      - 0.35
-     - 0.65
+     - 0.64
      -
    * - rail_drop_one_pct (read b), %
+     - 0.64
+     - 0.44
+     - 0.81
+     -
+   * - rail_drop_zero_pct (read c), %
      - 0.63
      - 0.43
      - 0.81
      -
-   * - rail_drop_zero_pct (read c), %
-     - 0.62
-     - 0.43
-     - 0.80
-     -
    * - device_drop_pct, %
-     - 3.34
-     - 2.20
-     - 4.50
+     - 3.26
+     - 2.18
+     - 4.40
      -
    * - peak_current_ma, mA
-     - 6.32
-     - 3.98
-     - 8.83
+     - 6.28
+     - 4.00
+     - 9.05
      -
    * - bits_right
      - 1
      - 1
      - 1
      -
-   * - wall time of the run, s
-     - 179
-     - 173
-     - 197
+   * - wall time of the bench command, s
+     - 167
+     - 161
+     - 180
      -
+
+The row bank_rail_drop reads 0.6365% at tt, 0.4372% at ss and 0.8107% at ff,
+as the bench prints it. The wall times run from the start of the bench
+command to the last line of its log, after the extraction, as the file times
+of the run give them.
 
 The worst instant falls at the rising edge of SAE in the read of a 1, when
 the SAE inverters of all sixteen columns discharge SAEB and the tail switches
@@ -1098,13 +1122,13 @@ turn on. VSS rises more than VDD drops, because the discharge of SAEB and the
 charge of the SAE gates that the ideal SAE source drives return through VSS.
 
 The VDD figure agrees with a hand estimate of the strap. The kit's Magic rules
-give metal5 29 mohm per square, so the VDD strap, 176.63 um long and 4.0 um
-wide, has 1.28 ohm from end to end. A peak of 6.32 mA at tt, drawn evenly
-along the strap and fed from one end, loses I R / 2 = 4.0 mV at the far end,
-0.22% of the supply, against the 0.17% that the bench gives. Fed at the
+give metal5 29 mohm per square, so the VDD strap, 167.03 um long and 4.0 um
+wide, has 1.21 ohm from end to end. A peak of 6.28 mA at tt, drawn evenly
+along the strap and fed from one end, loses I R / 2 = 3.8 mV at the far end,
+0.21% of the supply, against the 0.18% that the bench gives. Fed at the
 middle it would lose a quarter of that, so the extracted pin behaves as one
-fed from an end. The two VSS straps in parallel have 0.56 ohm and would lose
-about 1.8 mV in the same way. The rest of the 0.50% of VSS builds up inside
+fed from an end. The two VSS straps in parallel have 0.53 ohm and would lose
+about 1.7 mV in the same way. The rest of the 0.50% of VSS builds up inside
 the far column, on the 0.4 um metal4 axis strap, the p rings and the li1 to
 the sources, which carry that column's share of the current.
 
@@ -1116,7 +1140,8 @@ over li1, with its supply pins on the rings of column 0. The goal was missed
 at every corner. The attempts that led to the present bank are given in the
 table below, each a run of ``signoff sim`` of the bank_rail bench with the
 bank_rail_drop row on a scratch copy of the configuration, with the rail
-figure on the pieces named in the second column.
+figure on the pieces named in the second column. All of them were made on
+the bank with its input pair of 0.35 um, before project commit 91cf794.
 
 .. list-table:: Rail drop of the bank layouts at tt
    :header-rows: 1
@@ -1172,7 +1197,7 @@ substrate up to 1 kohm from the pins. The least-resistor rule leaves them out
 and changes the tt figure of the straps by 0.06%.
 
 device_drop_pct stays above the goal at tt and ff on the present bank, at
-3.34% and 4.50%. It counts the diffusion and contact resistance of each
+3.26% and 4.40%. It counts the diffusion and contact resistance of each
 device, 216 ohm for a unit of the tail switch, which is the same in every
 column and which the supply wiring cannot reduce. The row judges the rails
 and not the devices, and the figure is printed beside it.
@@ -1185,18 +1210,34 @@ Each planted fault now builds only the layouts that its check reads, with
 make -j4 on their GDS targets: build/gds/puf_sa.gds for no_guard_ring and
 half_width_input, and with it build/gds/puf_sa_bank.gds for bank_ring_gap.
 
-.ci/run on a clean clone of project commit 5122d54, with an empty HOME and all
-8 cores of the machine, ended in 749 s by its own count, 12 min 29 s under GNU
-time, and 42.2 minutes of CPU time. The sign-off verdict was PASS, every item
-of every check passed, and signoff/pending held only the rows of later steps
-and the 'tool:' row of the wiring corners. The pair balance passed with a
-worst difference of 0.00%, and the own tests gave 884 passed, 0 failed. The
-spec check took 344 s and the faults check 333 s. The faults check of the same
-script on 8 cores at project commit 79d2db9, which closed step 4, took 503 s. All three
-faults were caught, no_guard_ring and bank_ring_gap by LVS of puf_sa and of
-the bank, and half_width_input by offset_3sigma at -51.71 mV at ss. Every
-figure of puf_sa was as in that run, and the bank's extracted wiring rose from
-2573.4 fF to 2701.6 fF with its supply straps.
+.ci/run on a clean clone of project commit 91cf794, with an empty HOME and all
+8 cores of the machine, ended in 818 s by its own count, 13 min 38 s under GNU
+time, and 43.3 minutes of CPU time. This is the sign-off run of Sections 4 to
+7. The sign-off verdict was PASS, every item of every check passed, the pair
+balance passed with a worst difference of 0.00%, and the row
+decision_time_wiring read exactly as decision_time at tt, where the wiring
+factor is 1.0. The spec check took 410 s and the faults check
+322 s. All three faults were caught, no_guard_ring and bank_ring_gap by LVS of
+puf_sa and of the bank, and half_width_input by offset_3sigma at -61.96 mV at
+ff. The own tests gave 1018 passed, 7 failed and 1 skipped, and the run
+failed on them. The seven failures are the wiring factor tests, whose input
+file tests/cases/wiring_factors/two_layer.ext the commit left out. Project
+commit d37c6c7 adds it and changes no input of the sign-off, so the figures of
+this run hold for the design of d37c6c7 as well.
+
+The earlier run of .ci/run on a clean clone of project commit 5122d54, with an
+empty HOME and all 8 cores of the machine, ended in 749 s by its own count,
+12 min 29 s under GNU time, and 42.2 minutes of CPU time. The sign-off verdict
+was PASS, every item of every check passed, and signoff/pending held only the
+rows of later steps and the 'tool:' row of the wiring corners. The pair
+balance passed with a worst difference of 0.00%, and the own tests gave 884
+passed, 0 failed. The spec check took 344 s and the faults check 333 s. The
+faults check of the same script on 8 cores at project commit 79d2db9, which
+closed step 4, took 503 s. All three faults were caught, no_guard_ring and
+bank_ring_gap by LVS of puf_sa and of the bank, and half_width_input by
+offset_3sigma at -51.71 mV at ss. Every figure of puf_sa was as in the run
+that closed step 4, and the bank's extracted wiring rose from 2573.4 fF to
+2701.6 fF with its supply straps.
 
 The same script on a clean clone of project commit eb60a29, which adds only
 documents and the hand-sum script of Section 5 to 5122d54, pinned to 2 cores
@@ -1205,4 +1246,5 @@ with taskset, ended in 1546 s by its own count,
 minute limit of CI and the 1782 s of the 2-core run that closed step 4. The
 spec check took 841 s and the faults check 627 s, against 1175 s for the
 faults in that run. The verdict, the pair balance, the own tests and the
-specification table and its values were the same as in the 8-core run.
+specification table and its values were the same as in the 8-core run of
+5122d54.

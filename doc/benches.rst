@@ -690,10 +690,12 @@ schematic, and ``signoff extract`` refuses its netlist for that reason. The
 extraction of ``signoff sim`` and of the fault's spec check does not stop on
 that mismatch, and the patched layout is clean in DRC.
 
-The clean design fails offset_3sigma today, so the faults check cannot show the
-catch, and puf_sa:faults:half_width_input stands on signoff/pending. The small
-systematic shift means the fault will be caught only while the spread of the
-clean design leaves room. This is to be judged again on the compact layout.
+On this first layout the clean design failed offset_3sigma, so the faults
+check could not show the catch, and puf_sa:faults:half_width_input stood on
+signoff/pending. The small systematic shift means the fault is caught only
+while the spread of the clean design leaves room. On the compact layout the
+faults check catches it (layout report, puf_sa compact layout and sizing,
+Section 8).
 
 -------------------------------------------------------------------------------
 8 Common-mode drift of the bitlines at ss

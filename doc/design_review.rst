@@ -282,10 +282,13 @@ coverage.
        each check reads, 2-core wall time of the closing CI run, the release
        rule and plan of the project README
      - R4, R7, R20, R23, case 1 of Section 3
+   * - 5, repair
+     - command bench of the decision deck at the kit's wiring extremes and
+       its row decision_time_wiring, the shorter input pair
+     - R22
    * - 6
-     - release views with the lef, rebuilt and datasheet checks, the
-       command bench of the decision deck at the kit's wiring extremes
-     - R21, R22
+     - release views with the lef, rebuilt and datasheet checks
+     - R21
    * - 7
      - device-by-device budget of the scan cell, scan and scan_idle rows of
        the chain
@@ -599,8 +602,12 @@ of mild-latch architecture that now carries the fix.
        (Section 1.6).
      - The project row of the command bench, and the resize of puf_sa that
        follows it.
-     - Planned, not built yet. The decision-time row is to be repaired with
-       the command bench at the kit's wiring extremes. The pending row
+     - Covered. The command bench decision_wiring scales each wiring
+       capacitor by per-net factors from the kit's OpenRCX max and min files
+       (1.25 to 1.44 at high C, 0.84 to 1.03 at low C) and its row
+       decision_time_wiring runs in CI. The input pair is now 0.25 um long,
+       and the row gives 2.595 ns at ss and -40 C, 13.5% below the limit
+       (layout report Sections 5.3 and 6). The pending row
        mildlatch:wiring_corners stays with its 'tool:' reason.
    * - R23
      - The pending list holds the rows of release two and a 'tool:' row that

@@ -785,7 +785,7 @@ puf_sa is drawn as one half cell, puf_sa_half, and the same cell turned by
 at the origin of the block. The instance half_b has its origin at (axis2, 0)
 and is turned by 180 degrees, so a point (x, y) of the half cell lands at
 (axis2 - x, -y). The centre of the latch is the point where the centre line of
-the rows meets y0, at x = 5.16 um in puf_sa. mildlatch::place CELL INSTANCE X
+the rows meets y0, at x = 4.86 um in puf_sa. mildlatch::place CELL INSTANCE X
 Y ?ORIENTATION? places a subcell with its origin at (X, Y). ORIENTATION 0, 90,
 180 or 270 turns the subcell by that many degrees about its origin, h flips
 it from x to -x and v flips it from y to -y. It defaults to 0. tile places its
@@ -877,7 +877,7 @@ takes the names MI0_0 to MI0_5 from diffpair_rows.
      - 8 units, pfet_01v8_hvt and pfet_01v8
      - Input row. The tail switch units MTA and MTB, pfet_01v8_hvt of 3 um
        over 0.35 um with gate SAEB, stand at the two ends. Between them lies
-       the input pair from diffpair_rows, pfet_01v8 of 3 um over 0.35 um with
+       the input pair from diffpair_rows, pfet_01v8 of 3 um over 0.25 um with
        two fingers and one dummy at each end, in the order D A B B A D. Its
        gates are BL and BLB, its drains DA and DB, and its sources and dummies
        are on TAIL.
@@ -899,7 +899,7 @@ takes the names MI0_0 to MI0_5 from diffpair_rows.
 
 In the block, the input row of half_b lies below the centre line and reads
 D B A A B D in the names of the block. The input pair therefore stands as ABBA
-over BAAB, each side with four units of 3 um over 0.35 um about one centroid
+over BAAB, each side with four units of 3 um over 0.25 um about one centroid
 at the centre of the latch. The latch PMOS M3 needs no dummies, since the
 turned half gives M4 the same neighbours.
 
@@ -911,13 +911,16 @@ of 0.43 um, the well gap of 0 and the n-well overhang of 0.18 um of the n ring
 (Section 4.3). It comes on top of the row gap of 0.30 um, which is therefore
 the space between the n-well of the n ring and the tap of the p ring.
 
-The rows of the half cell extend from x = 0 to 10.32 um, with the centre line
-at 5.16 um, and the rings are given in the table below with their boxes in the
+The rows of the half cell extend from x = 0 to 9.72 um, with the centre line
+at 4.86 um, and the rings are given in the table below with their boxes in the
 coordinates of the block. These positions were read from the layout that make
-layout draws at project commit 531883a. The resizing at commit 82c3915
-changed no row height or width. In the layout of commit 2b3313f the n ring
-instance spans -0.73 um to 11.05 um in x and -10.31 um to 10.31 um in y, its
-box of the table grown by the ring width and the n-well overhang. Each box lies the ring margin outside the ends of the
+layout draws at project commit 91cf794. The input row is the widest row, and
+at the gate length of 0.25 um each of the six pfet_01v8 units of its input
+pair takes 0.10 um less of the row, so the rows end 0.60 um further left than
+they did at 0.35 um. The rows keep their heights, so the y of every box is as
+before. In the same layout the n ring instance spans x = -0.73 um to 10.45 um
+and y = -10.31 um to 10.31 um, its box of the table grown by the ring width
+and the n-well overhang. Each box lies the ring margin outside the ends of the
 rows and the band margin outside the bounds of the rows it encloses, and is
 rounded to the 0.005 um grid. The box of the n ring is symmetric about the
 centre of the latch, so one ring serves both halves.
@@ -932,15 +935,15 @@ centre of the latch, so one ring serves both halves.
      - Encloses
    * - ring_pmos of puf_sa_ring_pmos
      - n, VDD
-     - {-0.12 -9.70 10.44 9.70}
+     - {-0.12 -9.70 9.84 9.70}
      - rows 0 and 1 of both halves
    * - ring_nmos_a of puf_sa_ring_nmos
      - p, VSS
-     - {-0.12 11.04 10.44 15.78}
+     - {-0.12 11.04 9.84 15.78}
      - row 2 of half_a
    * - ring_nmos_b of puf_sa_ring_nmos, placed and turned like half_b
      - p, VSS
-     - {-0.12 -15.78 10.44 -11.04}
+     - {-0.12 -15.78 9.84 -11.04}
      - row 2 of half_b
 
 Both p rings tap the substrate, but the substrate does not join them for LVS.
@@ -1175,7 +1178,7 @@ rails option with a left and a right x. With rail_nets, the rails lie
 rail_offset outside the left and right ends of the rows. puf_sa sets
 rail_offset to the ring margin plus half the ring width, 0.335 um, which puts
 the rails on the centre lines of the vertical sides of all three rings, at
-x = -0.335 um and 10.655 um.
+x = -0.335 um and 10.055 um.
 
 Every track of a rail net runs the full width from one rail to the other and
 ends in a via1 at each rail, on the ring's metal1. A macro port on a rail net
@@ -1529,13 +1532,18 @@ patterns of the [library] table. The sign-off command therefore runs the kit's
 DRC, the netgen LVS and the extraction on each primitive alone and on the
 bank, against the netlist that xschem writes from its schematic.
 
-The results are given in the table below. They come from one run of
+The results are given in the table below. They come from the sign-off run
+of .ci/run on a clean clone of project commit 91cf794, whose verdict was PASS.
+The area is the figure that the lvs check reports, and the wiring is the
+capacitance that the pex check extracts. The seven test instances have the
+same figures as in an earlier run of
 signoff run signoff/puf_sa.toml --only drc,lvs,pex -v on a clean clone of
-project commit e4064d2, after make -j8 layout netlist had built every layout
-and netlist. The area is the figure that the lvs check reports, and the wiring
-is the capacitance that the pex check extracts. The four cells that the
-earlier runs at commits ae84a99 and d28b2cb covered have the same figures as
-in those runs.
+project commit e4064d2, and prim_diffpair, prim_diffpair_rows2 and
+prim_guardring have the same figures as in the runs at commits ae84a99 and
+d28b2cb. puf_sa and puf_sa_bank are smaller than at e4064d2, since 91cf794
+draws the input pair 0.25 um long (Section 5.1.2). The wiring of the bank
+also holds the supply straps that it has had since project commit 0e757e7
+(Section 9.4).
 
 .. list-table:: drc, lvs and pex of the test instances, puf_sa and puf_sa_bank
    :header-rows: 1
@@ -1584,23 +1592,22 @@ in those runs.
    * - puf_sa
      - pass, no violation
      - pass, 44 devices and 7 ports match
-     - 384.85
-     - 158.32
+     - 365.25
+     - 156.52
    * - puf_sa_bank
      - pass, no violation
      - pass, 704 devices and 52 ports match
-     - 5770.5
-     - 2573.4
+     - 5456.87
+     - 2668.8
 
 The wiring of each tile lies a little below that of its prim_guardring
 instances taken alone, 1.3646 fF against 2 x 0.69445 = 1.3889 fF for the
 1x2 tile and 5.3303 fF against 8 x 0.69445 = 5.5556 fF for the 2x4 tile,
 because neighbours share one side of their rings.
 
-The run held only these three checks and is therefore no sign-off. It ended
-SIGNOFF PARTIAL, and no planted fault was run. The drc check ran no antenna
-rules and no density rules. make test on the same clone, with PDK_ROOT set
-to /opt/pdk, ended with 705 passed, 0 failed.
+The drc check ran no antenna rules and no density rules. The run at e4064d2
+held only the three checks and ended SIGNOFF PARTIAL, and make test on its
+clone, with PDK_ROOT set to /opt/pdk, ended with 705 passed, 0 failed.
 Section 9.7 checks the area and the wiring of the bank against those of
 puf_sa.
 
@@ -2374,9 +2381,9 @@ make layout builds puf_sa first.
 
 The script takes the ports of puf_sa through mildlatch::cell_ports and derives
 the pitch of the columns from the VDD port. VDD is labelled on the metal1 of
-the bottom side of the n ring (Section 5.1.2), which is 11.30 um long and
+the bottom side of the n ring (Section 5.1.2), which is 10.70 um long and
 0.31 um wide. Its length less its width is the distance between the centre
-lines of the two vertical sides of the ring, 10.99 um, and this is the pitch
+lines of the two vertical sides of the ring, 10.39 um, and this is the pitch
 in x. The pitch in y is the height of the bounding box of puf_sa as Magic
 reports it, 32.68 um, which has no effect in a single row.
 
@@ -2388,14 +2395,16 @@ vertical sides of all three rings of a column lie exactly on those of its
 neighbours, and the n-wells of neighbours overlap. VDD and VSS of every column
 join those of its neighbours through these shared sides. The VDD and VSS ports
 are labelled on column 0 only, and the other columns reach them along the
-chain of shared sides. The drop along this chain is not measured yet and
-stands on signoff/pending as mildlatch:bank_rail_drop.
+chain of shared sides. The metal5 straps of Section 9.4 carry VDD and VSS
+along the bank, and the bank_rail bench measures the drop at the far column
+(puf_sa array read, Section 7).
 
-Column K has its origin at x = 0.73 + 10.99 K um and y = 16.34 um in the bank.
+Column K has its origin at x = 0.73 + 10.39 K um and y = 16.34 um in the bank.
 Magic reports puf_sa, read from GDS, as reaching from y = -16.34 um to
 16.34 um, while its GDS outline reaches from -16.335 um to 16.335 um. The tile
 starts Magic's box at y = 0, so the GDS outline of the bank spans
-y = 0.005 um to 32.675 um, and x = 0 to 176.63 um.
+y = 0.005 um to 32.675 um, and x = 0 to 167.03 um. These positions were
+read from the GDS of the bank at project commit 91cf794.
 
 9.3 Control straps
 ==================
@@ -2525,10 +2534,9 @@ the tile primitive labels them, the supply would reach the other columns
 through about 60 ohm of wiring next to the VSS pin (the array report, puf_sa
 array read, Section 7.5). On the straps the rail drop
 across the bank at its far column stays below 1% of the supply at every
-corner (the array report, puf_sa array read, Section 7). In the CI run of
-project commit 5122d54 signoff's DRC and LVS passed on the bank with the
-straps, with 704 devices and 52 ports matched, and its area stayed at
-5770.5 um2.
+corner (the array report, puf_sa array read, Section 7). In the sign-off run
+of Section 6.3, signoff's DRC and LVS passed on the bank with the straps,
+with 704 devices and 52 ports matched, and its area was 5456.87 um2.
 
 9.5 Ports
 =========
@@ -2590,20 +2598,24 @@ sixteen columns of 44 devices each.
 9.7 Size and wiring
 ===================
 
-The bank is 176.63 um wide and 32.67 um high, and its area is 5770.5 um2
-(Section 6.3). Fifteen pitches of 10.99 um and one whole column of 11.78 um
-give the width, and 176.63 um times 32.67 um gives the area, equal to the
-figure that LVS reports. The bank takes 360.66 um2 a column, against
-384.85 um2 for puf_sa alone, since each shared ring side saves 0.79 um of
+The bank is 167.03 um wide and 32.67 um high, and its area is 5456.87 um2
+(Section 6.3). Fifteen pitches of 10.39 um and one whole column of 11.18 um
+give the width, and 167.03 um times 32.67 um gives the area, equal to the
+figure that LVS reports. The bank takes 341.05 um2 a column, against
+365.25 um2 for puf_sa alone, since each shared ring side saves 0.79 um of
 width.
 
 The extracted wiring of the bank was 2573.4 fF before its supply straps, in
-the run of Section 6.3. This is 40.3 fF above sixteen times the wiring of
-puf_sa, 2533.1 fF, from the same run. The difference is what the control
-straps with their pads and vias add, less what the shared ring sides save.
-The two parts were not extracted apart. With the supply straps of Section
-9.4 the wiring of the bank is 2701.6 fF, in the CI run of project commit
-5122d54, which the array report, puf_sa array read, gives in Section 8.
+the run at project commit e4064d2 that Section 6.3 names, whose input pair
+was 0.35 um long. This is 40.3 fF above sixteen times the wiring of puf_sa,
+2533.1 fF, from the same run. The difference is what the control straps with
+their pads and vias add, less what the shared ring sides save. The two parts
+were not extracted apart. With the supply straps of Section 9.4 the wiring of
+the bank was 2701.6 fF in the CI run of project commit 5122d54, which the
+array report, puf_sa array read, gives in Section 8. With the input pair of
+0.25 um it is 2668.8 fF in the sign-off run of Section 6.3, against sixteen
+times 156.52 fF, 2504.4 fF, for puf_sa alone. The difference of 164.4 fF now
+also holds what the supply straps and their via stacks add.
 
 9.8 Errors
 ==========
@@ -2631,7 +2643,7 @@ the bank (Section 1.4).
 =================
 
 The planted fault tests/faults/bank_ring_gap.patch places the columns at the
-width of their bounding box, 11.78 um, instead of the pitch of Section 9.2.
+width of their bounding box, 11.18 um, instead of the pitch of Section 9.2.
 The rings of neighbouring columns then no longer overlap, and their taps stand
 0.36 um apart. Each VDD stack of Section 9.4 stands midway between the two
 ring sides that the columns would share, so it lands in the 0.79 um gap and
@@ -2649,7 +2661,7 @@ to the straps.
 9.10 Picture
 ============
 
-The picture below shows puf_sa_bank of project commit 0e757e7, with its
+The picture below shows puf_sa_bank of project commit 91cf794, with its
 supply straps. It was drawn
 from the project root by
 ``$PYTHON_EXE doc/pictures/draw_layout.py build/gds/puf_sa_bank.gds
@@ -2662,4 +2674,4 @@ out.
 .. figure:: pictures/puf_sa_bank.png
    :width: 100%
 
-   puf_sa_bank, 176.63 um by 32.67 um, drawn by KLayout
+   puf_sa_bank, 167.03 um by 32.67 um, drawn by KLayout

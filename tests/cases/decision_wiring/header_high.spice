@@ -3,10 +3,10 @@
 * ---------------------------------------------------------------------
 
 .param corner_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ss.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__cap_vpp.model.spice
+.include /kit/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include /kit/sky130A/libs.tech/combined/corners/ss.spice
+.include /kit/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include /kit/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
+.include /kit/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__cap_vpp.model.spice
 .temp -40
 .param vdd=1.6

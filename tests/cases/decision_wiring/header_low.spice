@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------
 
 .param corner_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ff.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low__lin.spice
+.include /kit/sky130A/libs.tech/combined/corners/ff.spice
+.include /kit/sky130A/libs.tech/combined/rescap/res_low__cap_low.spice
+.include /kit/sky130A/libs.tech/combined/rescap/res_low__cap_low__lin.spice
 .temp 125
 .param vdd=1.95

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------
 
 .param corner_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__cap_vpp.model.spice
+.include /kit/sky130A/libs.tech/combined/corners/tt.spice
+.include /kit/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__cap_vpp.model.spice
 .temp 27
 .param vdd=1.8

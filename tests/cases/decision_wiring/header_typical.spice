@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------
 
 .param corner_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+.include /kit/sky130A/libs.tech/combined/corners/tt.spice
+.include /kit/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
+.include /kit/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
 .temp 27
 .param vdd=1.8

@@ -65,7 +65,7 @@ The load on Q covers the input of a scan flip-flop and its wire. The offset, dec
 
 The layout is one half cell and the same half turned by 180 degrees about the centre of the latch, so that each net of a matched pair is the exact point image of its partner (`doc/layout.rst`). The PMOS devices of both halves lie in one n-well band across the centre, enclosed by an n+ ring. The NMOS devices lie in two bands outside it, each enclosed by a p+ ring, and a metal4 strap on the axis joins the two p rings. The rings are the only taps of the block. The input pair is a common-centroid ABBA row of the diffpair primitive in each half, with end dummies tied to TAIL, which gives ABBA over BAAB for the whole block. Each side of both cross-coupled pairs has its units in their own diffusion. The turned half holds a copy of the output buffer, driven by HQ with its output open, which balances the load of the hold latch.
 
-The bank `puf_sa_bank` places 16 columns of `puf_sa` side by side at a pitch of 10.99 um, so that neighbours share the sides of their rings, with RST and SAE on metal5 straps across the bank. VDD and VSS run on metal5 straps between the control straps, VDD on the centre line and VSS above and below it, and the bank's supply pins are those straps. VDD reaches the n rings through via stacks on the shared ring sides, and VSS reaches the metal4 strap on the axis of each column, which joins its p rings. It is 176.63 um by 32.67 um, 5770.5 um2 in the sign-off run that the library manual gives in Section 6.3, and the manual describes the bank in Section 9 (`doc/library.rst`).
+The bank `puf_sa_bank` places 16 columns of `puf_sa` side by side at a pitch of 10.39 um, so that neighbours share the sides of their rings, with RST and SAE on metal5 straps across the bank. VDD and VSS run on metal5 straps between the control straps, VDD on the centre line and VSS above and below it, and the bank's supply pins are those straps. VDD reaches the n rings through via stacks on the shared ring sides, and VSS reaches the metal4 strap on the axis of each column, which joins its p rings. It is 167.03 um by 32.67 um, 5456.87 um2 in the sign-off run that the library manual gives in Section 6.3, and the manual describes the bank in Section 9 (`doc/library.rst`).
 
 ## 5 Array testbench
 
