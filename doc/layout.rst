@@ -945,3 +945,17 @@ with taskset ended in 1782 s and 39.6 minutes of CPU time, of which the faults
 check took 1175 s. Both ended with the verdict OPEN, only the supply and
 array_read rows failing, every figure of Section 4.1 unchanged, the pair
 balance passed at 0.00% and the own tests at 705 passed, 0 failed.
+
+The command bench decision_wiring and the input pair at 0.25 um came with
+project commit 91cf794. .ci/run on a clean clone of that commit, with an empty
+HOME and all 8 cores, ended in 818 s by its own count, 13 min 38 s of wall
+time and 43.3 minutes of CPU time, with the sign-off verdict PASS and the
+figures of Sections 4.1 and 6. Its own tests failed on a case file that the
+commit had left out, which project commit d37c6c7 adds. The same script on a
+clean clone of d37c6c7, pinned to 2 cores with taskset, ended in 1702 s by its
+own count, 28 min 22 s of wall time and 42.0 minutes of CPU time, of which the
+spec check took 970 s and the faults check 633 s. Its verdict was PASS with
+the same figures, the pair balance passed at 0.00% and the wiring unity check
+passed. The own tests gave 1030 passed and 0 failed, but skipped the two cases
+that need the extracted puf_sa, because .ci/run ran them before the build. The
+own tests now run after the build, and .ci/run fails if any case is skipped.

@@ -43,7 +43,7 @@ signoff applies no wiring-capacitance corner to the netlist that Magic extracts,
 
     make wiring
 
-`make layout` builds only the GDS files. The build step of a planted fault makes only the GDS files that its check reads, for example `make -j4 build/gds/puf_sa.gds`. `.ci/run` runs `make test`, then `make`, then `make balance` and `make wiring`, prints `signoff/pending`, and fails unless the sign-off verdict is PASS or OPEN and both checks pass. It runs with an empty HOME.
+`make layout` builds only the GDS files. The build step of a planted fault makes only the GDS files that its check reads, for example `make -j4 build/gds/puf_sa.gds`. `.ci/run` runs `make`, then `make balance` and `make wiring`, then `make test`, prints `signoff/pending`, and fails unless the sign-off verdict is PASS or OPEN, both checks pass and the own tests pass with no case skipped. The own tests run last because the cases on the extracted puf_sa need the build. It runs with an empty HOME.
 
 `make array` rebuilds the 16x16 model array from its seed into `build/model/` and fails if it differs from the committed copy in `model/`. The command below reads the array of another seed with the same bench at one corner and prints its bit errors. It is a score of the design and not a gate, so CI does not run it.
 
