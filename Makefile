@@ -16,13 +16,14 @@ LIBRARY   := lib/mildlatch.tcl $(wildcard lib/mildlatch/*.tcl) layout/build.tcl
 GDS       := $(CELLS:%=build/gds/%.gds)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 BENCHES   := build/bench/array_tb.spice
+LEF       := build/lef/puf_sa.lef build/lef/puf_sa_bank.lef
 
 ARRAY_SEED := 1
 ARRAY     := build/model/puf_array16.spice build/model/puf_array16.map
 
 export PDK_ROOT PDK
 
-.PHONY: all layout netlist array draw signoff balance wiring clean
+.PHONY: all layout netlist array draw lef signoff balance wiring resolution verilog input_cap clean
 
 all: signoff
 
@@ -101,10 +102,28 @@ draw: layout build/bench/array_tb.spice
 	    --corner $(CORNER) --out build/signoff/draw-$(SEED)-$(CORNER)
 
 # ---------------------------------------------------------------------
+# Abstracts
+# ---------------------------------------------------------------------
+
+# The digest in each LEF covers the sources of its layout, not the GDS,
+# so that the committed copy stays equal wherever it is rebuilt.
+lef: $(LEF)
+
+LEF_INPUTS_puf_sa      := $(LIBRARY) layout/lef.tcl layout/puf_sa.tcl
+LEF_INPUTS_puf_sa_bank := $(LEF_INPUTS_puf_sa) layout/puf_sa_bank.tcl
+
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	@mkdir -p build/lef build/log
+	LEF_CELL=$* LEF_GDS=$< LEF_OUTPUT=$@ LEF_INPUTS="$(sort $(LEF_INPUTS_$*))" \
+	    $(MAGIC) layout/lef.tcl > build/log/$*.lef.log 2>&1 \
+	    || { tail -20 build/log/$*.lef.log; exit 1; }
+	@test -s $@ || { echo "lef: no $@ written" >&2; exit 1; }
+
+# ---------------------------------------------------------------------
 # Sign-off
 # ---------------------------------------------------------------------
 
-signoff: layout netlist array
+signoff: layout netlist array lef
 	signoff run signoff/puf_sa.toml
 
 # ---------------------------------------------------------------------
@@ -129,6 +148,65 @@ wiring:
 	$(TCLSH) check/wiring_unity.tcl build/signoff/puf_sa/spec/values.csv
 	$(TCLSH) check/wiring_factors.tcl -gds build/gds/puf_sa.gds -cell puf_sa \
 	    -netlist build/extracted/puf_sa.spice -folder build/wiring
+
+# ---------------------------------------------------------------------
+# Resolution
+# ---------------------------------------------------------------------
+
+# Outside CI. The 40 samples at tt and ss take about 11 minutes on two
+# cores, and the run keeps out of the sign-off's folder.
+resolution: build/gds/puf_sa.gds build/netlist/puf_sa.spice
+	signoff run signoff/resolution.toml -j 2 --out build/signoff/resolution
+
+# ---------------------------------------------------------------------
+# Input capacitance
+# ---------------------------------------------------------------------
+
+# The pin loads that the datasheet states. No row of the specification
+# bounds them, so signoff run leaves this bench out.
+input_cap: build/gds/puf_sa.gds build/netlist/puf_sa.spice
+	signoff sim signoff/puf_sa.toml input_cap --corner tt --out build/signoff/input_cap
+
+# ---------------------------------------------------------------------
+# Behavioural model
+# ---------------------------------------------------------------------
+
+# Reads the bank model against the array bench of the last full sign-off
+# run at tt and builds nothing.
+VERILOG_MAP := model/puf_array16.map
+VERILOG_LOG := build/signoff/puf_sa/spec/array/tt/run.log
+
+verilog:
+	@mkdir -p build/verilog
+	$(TCLSH) check/verilog_compare.tcl -verilog verilog -map $(VERILOG_MAP) \
+	    -work build/verilog $(VERILOG_LOG)
+
+# ---------------------------------------------------------------------
+# Datasheet
+# ---------------------------------------------------------------------
+
+# Both read the last full sign-off run and build nothing. The pictures go
+# to build/ first, and make pictures PICTURES=doc/pictures renews the
+# committed copies once they have been looked at.
+DATASHEET_PYTHON ?= build/venv/bin/python
+PICTURES         ?= build/datasheet/pictures
+
+.PHONY: datasheet pictures
+
+datasheet:
+	@mkdir -p build/datasheet
+	python3 doc/datasheet.py table build/signoff/puf_sa/spec build/datasheet/spec_table.rst
+	python3 doc/datasheet.py compare build/datasheet/spec_table.rst doc/datasheet.rst
+
+# The venv's python is a link to the system one, whose age says nothing
+# about the install, so a stamp stands for it.
+build/venv/installed: doc/requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -r doc/requirements.txt
+	touch $@
+
+pictures: $(if $(filter build/venv/bin/python,$(DATASHEET_PYTHON)),build/venv/installed)
+	$(DATASHEET_PYTHON) doc/datasheet.py pictures build $(PICTURES)
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------
-# decision_wiring.tcl    Decision time at the kit's wiring capacitance corners
+# decision_wiring.tcl    Bench decks at the kit's wiring capacitance corners
 # ---------------------------------------------------------------------
 
 package require Tcl 8.6
@@ -14,9 +14,9 @@ namespace eval decision_wiring {
     variable factors    [file join $root check wiring_factors.tcl]
     variable sides      {high low typical}
     variable copy_name  cells_scaled.spice
-    variable deck_name  decision_wiring.sp
-    variable log_name   decision_wiring.log
+    variable stem       decision_wiring
     variable title      "puf_sa decision time with the wiring capacitors scaled"
+    variable usage      "usage: tclsh benches/decision_wiring.tcl ?-deck DECK?"
 
     variable shifts {
         t     12
@@ -345,8 +345,10 @@ proc decision_wiring::scale {netlist side chosen} {
 # the deck without its title line. The header's parameters follow once
 # more before .end, because ngspice keeps the last value of a parameter
 # and the deck sets a vdd of its own.
-proc decision_wiring::deck {header_text cells deck_text} {
-    variable title
+proc decision_wiring::deck {header_text cells deck_text {title ""}} {
+    if {$title eq ""} {
+        set title $decision_wiring::title
+    }
 
     set body {}
     foreach line [lrange [split $deck_text \n] 1 end] {
@@ -367,15 +369,57 @@ proc decision_wiring::deck {header_text cells deck_text} {
     append text ".end\n"
 }
 
+# Returns the figures that the deck's control block prints and the
+# notices that it echoes in their place, such as a wrong bit read.
+proc decision_wiring::outputs {file_name text} {
+    set figures {}
+    set notices {}
+    set inside  0
+    foreach line [split $text \n] {
+        set trimmed [string trim $line]
+        if {[regexp -nocase {^\.control\M} $trimmed]} {
+            set inside 1
+            continue
+        }
+        if {[regexp -nocase {^\.endc\M} $trimmed]} {
+            set inside 0
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp -nocase {^print\s+([A-Za-z_]\w*)$} $trimmed -> name]} {
+            lappend figures [string tolower $name]
+        } elseif {[regexp -nocase {^echo\s+(.*\mand no\M.*\mprinted)$} $trimmed -> notice]} {
+            lappend notices $notice
+        }
+    }
+    if {[llength $figures] == 0} {
+        Fail DECK "$file_name prints no figure with print in a control block"
+    }
+    dict create figures [lsort -unique $figures] notices $notices
+}
+
+# A variable that the deck expands in a notice, $name or $&name, stands
+# for any one word of the output.
+proc decision_wiring::notice_pattern {notice} {
+    regsub -all {[][{}()*+?.\\^$|]} $notice {\\&} escaped
+    regsub -all {\\\$&?[A-Za-z_]\w*} $escaped {\\S+} pattern
+    return "^\\s*$pattern\\s*\$"
+}
+
 # ---------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------
 
 # Runs the deck with one thread in the folder and returns the log. A
 # non-zero exit, an error line or a checkvalid warning stops the bench.
-proc decision_wiring::simulate {folder deck {command ngspice}} {
-    variable deck_name
-    variable log_name
+proc decision_wiring::simulate {folder deck {command ngspice} {stem ""}} {
+    if {$stem eq ""} {
+        set stem $decision_wiring::stem
+    }
+    set deck_name $stem.sp
+    set log_name  $stem.log
 
     set program [auto_execok $command]
     if {$program eq ""} {
@@ -412,25 +456,52 @@ proc decision_wiring::simulate {folder deck {command ngspice}} {
     return $output
 }
 
-# Returns {wrong LINE} when the deck read a wrong bit, else {decision TEXT}
-# with the value as ngspice printed it.
-proc decision_wiring::decision {output} {
-    set wrong [lsearch -inline -regexp [split $output \n] {wrong bit read}]
-    if {$wrong ne ""} {
-        return [list wrong [string trim $wrong]]
+# Returns {notice LINE} when the deck echoed a notice in place of its
+# figures, else {figures {NAME TEXT ...}} with each value as printed.
+proc decision_wiring::figures {output outputs} {
+    set lines   [split $output \n]
+    set figures [dict get $outputs figures]
+    set notices [dict get $outputs notices]
+
+    # Notice
+    foreach notice $notices {
+        set line [lsearch -inline -regexp $lines [notice_pattern $notice]]
+        if {$line ne ""} {
+            return [list notice [string trim $line]]
+        }
     }
-    set found [regexp -all -inline -line {^\s*decision_ns\s*=\s*(\S+)\s*$} $output]
-    if {[llength $found] == 0} {
-        Fail OUTPUT "ngspice printed no decision_ns and no wrong bit"
+
+    # Figures
+    set found   {}
+    set missing {}
+    foreach name $figures {
+        set matches [regexp -all -inline -line -nocase "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $output]
+        if {[llength $matches] == 0} {
+            lappend missing $name
+            continue
+        }
+        if {[llength $matches] > 2} {
+            Fail OUTPUT "ngspice printed $name [expr {[llength $matches] / 2}] times"
+        }
+        set text [lindex $matches 1]
+        if {[catch {value $text}]} {
+            Fail OUTPUT "ngspice printed $name = $text, which is not a number"
+        }
+        lappend found $name $text
     }
-    if {[llength $found] > 2} {
-        Fail OUTPUT "ngspice printed decision_ns [expr {[llength $found] / 2}] times"
+    if {[llength $missing] > 0} {
+        set labels {}
+        foreach notice $notices {
+            set label [regsub { and no .*$} $notice {}]
+            lappend labels [regsub -all {\$&?[A-Za-z_]\w*} $label N]
+        }
+        set message "ngspice printed no [join $missing { and no }]"
+        if {[llength $labels] > 0} {
+            append message " and no [join $labels { or }] notice"
+        }
+        Fail OUTPUT $message
     }
-    set text [lindex $found 1]
-    if {[catch {value $text}]} {
-        Fail OUTPUT "ngspice printed decision_ns = $text, which is not a number"
-    }
-    list decision $text
+    list figures $found
 }
 
 # ---------------------------------------------------------------------
@@ -444,10 +515,32 @@ proc decision_wiring::Environment {name} {
     return $::env($name)
 }
 
-proc decision_wiring::run {{command ngspice} {channel stdout}} {
+# The chosen deck, the decision deck when no option is given
+proc decision_wiring::options {arguments} {
+    variable deck
+    variable usage
+
+    if {[llength $arguments] == 0} {
+        return $deck
+    }
+    if {[llength $arguments] != 2 || [lindex $arguments 0] ne "-deck"} {
+        Fail USAGE "cannot read the options \"$arguments\"; $usage"
+    }
+    set chosen [lindex $arguments 1]
+    if {[string trim $chosen] eq ""} {
+        Fail USAGE "-deck needs a file name; $usage"
+    }
+    file normalize $chosen
+}
+
+proc decision_wiring::run {{command ngspice} {channel stdout} {deck_file ""}} {
     variable root
     variable deck
     variable copy_name
+
+    if {$deck_file eq ""} {
+        set deck_file $deck
+    }
 
     set header  [file normalize [Environment SIGNOFF_HEADER]]
     set netlist [file normalize [Environment SIGNOFF_NETLIST]]
@@ -461,6 +554,12 @@ proc decision_wiring::run {{command ngspice} {channel stdout}} {
     set cells       [read_netlist $netlist]
     set nets        [nets $cells]
     set cell        [dict get $cells cell]
+
+    # Deck
+    set deck_text [Read $deck_file]
+    set outputs   [outputs $deck_file $deck_text]
+    set stem      [file rootname [file tail $deck_file]]_wiring
+    set title     "[string trim [lindex [split $deck_text \n] 0]], wiring capacitors scaled"
 
     # Factors
     if {$side eq "typical"} {
@@ -485,18 +584,20 @@ proc decision_wiring::run {{command ngspice} {channel stdout}} {
     puts $channel [format "wiring_scaled_fF = %.4f" [expr {[dict get $scaled scaled] * 1e15}]]
     puts $channel [format "wiring_ratio = %.4f" [expr {[dict get $scaled scaled] / $original}]]
 
-    # Decision time
-    set output [simulate $folder [deck $header_text $copy [Read $deck]] $command]
-    lassign [decision $output] kind text
-    if {$kind eq "wrong"} {
-        puts $channel $text
+    # Figures of the deck
+    set output [simulate $folder [deck $header_text $copy $deck_text $title] $command $stem]
+    lassign [figures $output $outputs] kind found
+    if {$kind eq "notice"} {
+        puts $channel $found
         return
     }
-    puts $channel "decision_ns = $text"
+    foreach {name text} $found {
+        puts $channel "$name = $text"
+    }
 }
 
-proc decision_wiring::main {} {
-    if {[catch {run} message]} {
+proc decision_wiring::main {arguments} {
+    if {[catch {run ngspice stdout [options $arguments]} message]} {
         flush stdout
         puts stderr "decision_wiring: $message"
         return 1
@@ -507,5 +608,5 @@ proc decision_wiring::main {} {
 # Sourced by its tests, the script runs only when it is the program itself.
 if {[info exists ::argv0]
         && [file normalize $::argv0] eq [file normalize [info script]]} {
-    exit [decision_wiring::main]
+    exit [decision_wiring::main $::argv]
 }

@@ -9,6 +9,7 @@ namespace eval ::wired_cases {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
     variable cases    [file join $root tests cases decision_wiring]
     variable script   [file join $root benches decision_wiring.tcl]
+    variable benches  [file join $root benches]
     variable standin  [file join $root tests cases puf_sa_standin.spice]
     variable runs     0
     variable base     /tmp
@@ -31,6 +32,7 @@ if {[info exists ::env(TMPDIR)] && [file isdirectory $::env(TMPDIR)]} {
 }
 
 source $::wired_cases::script
+source [file join $::wired_cases::root tests benchrun.tcl]
 
 # ---------------------------------------------------------------------
 # Helpers
@@ -104,10 +106,18 @@ proc ::wired_cases::scaled {path side} {
          [format %.4f [expr {[dict get $scaled scaled] * 1e15}]]
 }
 
+# Writes an edited copy of a bench deck into a fresh folder.
+proc ::wired_cases::bench_copy {name map} {
+    variable benches
+    set path [file join [folder] $name]
+    decision_wiring::Write $path [string map $map [text [file join $benches $name]]]
+    return $path
+}
+
 # Runs the bench in this interpreter as signoff would, with the stand-in
 # factors and a simulator command. Returns the status, what the bench
 # printed with any error after it, and the run folder.
-proc ::wired_cases::run {netlist header command} {
+proc ::wired_cases::run {netlist header command {deck ""}} {
     set folder [folder]
     set log    [file join $folder bench.log]
     set saved  [array get ::env SIGNOFF_*]
@@ -116,7 +126,7 @@ proc ::wired_cases::run {netlist header command} {
         set ::env(SIGNOFF_NETLIST) $netlist
         set ::env(SIGNOFF_HEADER)  $header
         set ::env(SIGNOFF_DIR)     $folder
-        set status [catch {decision_wiring::run $command $channel} message options]
+        set status [catch {decision_wiring::run $command $channel $deck} message options]
     } finally {
         close $channel
         foreach name [array names ::env SIGNOFF_*] {
@@ -136,6 +146,28 @@ proc ::wired_cases::figure {output name} {
         return $value
     }
     return none
+}
+
+# Runs a bench deck through ngspice on a stand-in with the given defaults,
+# every net at a high factor of 1.25. Returns the status, the wiring
+# ratio, the named figure and what the bench printed.
+proc ::wired_cases::standin_run {parameters deck name} {
+    variable factors
+    set netlist [file join [folder] puf_sa_standin.spice]
+    decision_wiring::Write $netlist [benchrun::standin $parameters]
+
+    set saved $factors
+    set factors {}
+    foreach net {sample timer held VSS} {
+        dict set factors $net {high 1.25 low 0.8 weighted 1}
+    }
+    try {
+        lassign [run $netlist [header standin_header_high.spice] ngspice \
+                [file join $::wired_cases::benches $deck]] status output
+    } finally {
+        set factors $saved
+    }
+    list $status [figure $output wiring_ratio] [figure $output $name] $output
 }
 
 # The stand-in factors take the place of wiring::factors, whose own
@@ -310,6 +342,66 @@ test deck-assembly {the deck has the title, header, cells, body and parameters} 
 } -result {{puf_sa decision time with the wiring capacitors scaled} {* tt} {.temp 27} {.param vdd=1.8} {.include "/x/cells.spice"} {.param vdd = 1.7} {Vdd vdd 0 {vdd}} {.param vdd=1.8} .end}
 
 # ---------------------------------------------------------------------
+# Deck option and figures
+# ---------------------------------------------------------------------
+
+test options-default {no option chooses the decision deck} -body {
+    string equal [decision_wiring::options {}] \
+            [file join $::wired_cases::benches decision.sp]
+} -result 1
+
+test options-deck {-deck chooses the named deck} -body {
+    string equal [decision_wiring::options [list -deck [file join $::wired_cases::benches offset.sp]]] \
+            [file join $::wired_cases::benches offset.sp]
+} -result 1
+
+test options-unknown {an unknown option fails} -body {
+    decision_wiring::options {-side high}
+} -returnCodes error -errorCode {DECISION_WIRING USAGE} -match glob \
+  -result {cannot read the options "-side high"; usage:*}
+
+test options-no-value {-deck without a file name fails} -body {
+    decision_wiring::options {-deck}
+} -returnCodes error -errorCode {DECISION_WIRING USAGE} -match glob \
+  -result {cannot read the options "-deck"; usage:*}
+
+test options-empty-value {-deck with an empty file name fails} -body {
+    decision_wiring::options {-deck {}}
+} -returnCodes error -errorCode {DECISION_WIRING USAGE} -match glob \
+  -result {-deck needs a file name*}
+
+test outputs-benches {each bench deck gives its figure and its notice} -body {
+    lmap name {decision offset idle} {
+        set path [file join $::wired_cases::benches $name.sp]
+        set outputs [decision_wiring::outputs $path [decision_wiring::Read $path]]
+        list [dict get $outputs figures] [dict get $outputs notices]
+    }
+} -result {{decision_ns {{wrong bit read and no decision time printed}}} {offset_mv {{held bit not set in $&unset comparisons and no offset printed}}} {idle_na {{wrong bit held and no rest current printed}}}}
+
+test outputs-cut {a deck cut off before its print fails} -body {
+    set path [::wired_cases::bench_copy offset.sp [list "  print offset_mv\n" "" ".endc\n" "" ".end\n" ""]]
+    decision_wiring::outputs $path [decision_wiring::Read $path]
+} -returnCodes error -errorCode {DECISION_WIRING DECK} -match glob \
+  -result {*offset.sp prints no figure with print in a control block}
+
+test outputs-outside {a print outside the control block is no figure} -body {
+    decision_wiring::outputs deck.sp "title\nprint offset_mv\n.control\necho done\n.endc\n"
+} -returnCodes error -errorCode {DECISION_WIRING DECK} \
+  -result {deck.sp prints no figure with print in a control block}
+
+test notice-pattern {a notice matches with any word in place of its variable} -body {
+    set pattern [decision_wiring::notice_pattern {held bit not set in $&unset comparisons and no offset printed}]
+    lmap line {
+        "held bit not set in 3 comparisons and no offset printed"
+        "  held bit not set in 36 comparisons and no offset printed  "
+        "held bit not set in comparisons and no offset printed"
+        "held bit not set in 3 comparisons and no offset printed, see log"
+    } {
+        regexp $pattern $line
+    }
+} -result {1 1 0 0}
+
+# ---------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------
 
@@ -395,6 +487,109 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     } -result [list 1 "decision_wiring: $name is not set, so the bench is not under signoff sim"]
 }
 
+test run-deck-offset {the offset deck runs on the scaled copy and its figure passes} -body {
+    lassign [::wired_cases::run [::wired_cases::case small.spice] \
+            [::wired_cases::case header_high.spice] \
+            [::wired_cases::simulator fake_offset.sh] \
+            [file join $::wired_cases::benches offset.sp]] status output folder
+    set deck [split [::wired_cases::text [file join $folder offset_wiring.sp]] \n]
+    list $status [::wired_cases::figure $output wiring_ratio] \
+         [::wired_cases::figure $output offset_mv] [::wired_cases::figure $output decision_ns] \
+         [lindex $deck 0] \
+         [expr {[lsearch -exact $deck ".include \"[file join $folder cells_scaled.spice]\""] >= 0}] \
+         [file isfile [file join $folder offset_wiring.log]] \
+         [file exists [file join $folder decision_wiring.sp]]
+} -result {0 1.3000 2.437500000e+01 none {puf_sa input-referred offset by bisection, wiring capacitors scaled} 1 1 0}
+
+test run-deck-unset {an unset held bit is printed with no offset and no error} -body {
+    lassign [::wired_cases::run [::wired_cases::case small.spice] \
+            [::wired_cases::case header_low.spice] \
+            [::wired_cases::simulator fake_unset.sh] \
+            [file join $::wired_cases::benches offset.sp]] status output
+    list $status [::wired_cases::figure $output offset_mv] \
+         [regexp -line {^held bit not set in 9 comparisons and no offset printed$} $output]
+} -result {0 none 1}
+
+test run-deck-silent {a simulator that prints no offset and no notice fails} -body {
+    lassign [::wired_cases::run [::wired_cases::case small.spice] \
+            [::wired_cases::case header_typical.spice] \
+            [::wired_cases::simulator fake_silent.sh] \
+            [file join $::wired_cases::benches offset.sp]] status output
+    list $status [string match {*printed no offset_mv and no held bit not set in N comparisons notice*} $output]
+} -result {1 1}
+
+test run-deck-twice {an offset printed twice fails} -body {
+    lassign [::wired_cases::run [::wired_cases::case small.spice] \
+            [::wired_cases::case header_typical.spice] \
+            [::wired_cases::simulator fake_offset_twice.sh] \
+            [file join $::wired_cases::benches offset.sp]] status output
+    list $status [string match {*ngspice printed offset_mv 2 times*} $output] \
+         [::wired_cases::figure $output offset_mv]
+} -result {1 1 none}
+
+test run-deck-garbled-figure {an offset that is no number fails} -body {
+    lassign [::wired_cases::run [::wired_cases::case small.spice] \
+            [::wired_cases::case header_typical.spice] \
+            [::wired_cases::simulator fake_offset_garbled.sh] \
+            [file join $::wired_cases::benches offset.sp]] status output
+    list $status [string match {*offset_mv = 2.4375e+0l, which is not a number*} $output]
+} -result {1 1}
+
+test run-deck-missing {a deck that does not exist fails before any extraction} -body {
+    set ::wired_cases::calls {}
+    lassign [::wired_cases::run [::wired_cases::case small.spice] \
+            [::wired_cases::case header_high.spice] \
+            [::wired_cases::simulator fake_offset.sh] \
+            [file join [::wired_cases::folder] offset.sp]] status output
+    list $status [string match {*FILE: *offset.sp does not exist or is not a file*} $output] \
+         [::wired_cases::figure $output wiring_fF] [llength $::wired_cases::calls]
+} -result {1 1 none 0}
+
+test run-deck-cut {a deck cut off before its print fails before any extraction} -body {
+    set ::wired_cases::calls {}
+    set deck [::wired_cases::bench_copy idle.sp [list "  print idle_na\n" "" ".endc\n" "" ".end\n" ""]]
+    lassign [::wired_cases::run [::wired_cases::case small.spice] \
+            [::wired_cases::case header_high.spice] \
+            [::wired_cases::simulator fake_offset.sh] $deck] status output
+    list $status [string match {*DECK: *idle.sp prints no figure*} $output] \
+         [::wired_cases::figure $output wiring_fF] [llength $::wired_cases::calls]
+} -result {1 1 none 0}
+
+test run-deck-empty {an empty deck fails} -body {
+    set deck [file join [::wired_cases::folder] idle.sp]
+    decision_wiring::Write $deck ""
+    lassign [::wired_cases::run [::wired_cases::case small.spice] \
+            [::wired_cases::case header_typical.spice] \
+            [::wired_cases::simulator fake_offset.sh] $deck] status output
+    list $status [string match {*FILE: *idle.sp is empty*} $output]
+} -result {1 1}
+
+foreach {name arguments message} {
+    missing-deck  {-deck /decision_wiring_no_such_folder/offset.sp}
+                  {decision_wiring: /decision_wiring_no_such_folder/offset.sp does not exist or is not a file}
+    no-value      {-deck}
+                  {decision_wiring: cannot read the options "-deck"; usage: tclsh benches/decision_wiring.tcl ?-deck DECK?}
+    unknown       {-side high}
+                  {decision_wiring: cannot read the options "-side high"; usage: tclsh benches/decision_wiring.tcl ?-deck DECK?}
+} {
+    test run-script-$name "the script with $arguments exits 1" -body {
+        set saved [array get ::env SIGNOFF_*]
+        try {
+            set ::env(SIGNOFF_HEADER)  [::wired_cases::case header_typical.spice]
+            set ::env(SIGNOFF_NETLIST) [::wired_cases::case small.spice]
+            set ::env(SIGNOFF_DIR)     [::wired_cases::folder]
+            set status [catch {exec [info nameofexecutable] $::wired_cases::script \
+                    {*}$arguments 2>@1} output]
+        } finally {
+            foreach each [array names ::env SIGNOFF_*] {
+                unset ::env($each)
+            }
+            array set ::env $saved
+        }
+        list $status [lindex [split $output \n] 0]
+    } -result [list 1 $message]
+}
+
 # The stand-in's timer runs at 1 V/ns on a 1 pF capacitor, so a factor
 # of 1.25 on it slows the decision from 1 ns to 1.25 ns.
 test run-standin-typical {ngspice on the stand-in gives its 1 ns decision} -body {
@@ -418,6 +613,43 @@ test run-standin-high {a factor of 1.25 on the stand-in's timer slows it to 1.25
 } -cleanup {
     set ::wired_cases::factors $saved
 } -result {0 1.2500 1.250}
+
+# The stand-in's offset and rest current do not follow its capacitors,
+# so a figure just past its limit on the scaled copy must come through
+# as the deck printed it. Nine bisection steps put 24.4 mV at 24.375 mV.
+test run-standin-offset-past-high {a +24.4 mV offset comes through past +24 mV} -body {
+    lassign [::wired_cases::standin_run {offset_low 24.4m offset_high 24.4m} \
+            offset.sp offset_mv] status ratio value
+    list $status $ratio [format %.3f $value]
+} -result {0 1.2500 24.375}
+
+test run-standin-offset-past-low {a -24.4 mV offset comes through past -24 mV} -body {
+    lassign [::wired_cases::standin_run {offset_low -24.4m offset_high -24.4m} \
+            offset.sp offset_mv] status ratio value
+    list $status $ratio [format %.3f $value]
+} -result {0 1.2500 -24.375}
+
+test run-standin-offset-unset {a stuck Q gives the unset notice and no offset} -body {
+    lassign [::wired_cases::standin_run {stuck 1} offset.sp offset_mv] status ratio value output
+    list $status $value [regexp -line {^held bit not set in \d+ comparisons and no offset printed$} $output]
+} -result {0 none 1}
+
+test run-standin-idle-past {5.01 nA after a 1 comes through past 5 nA} -body {
+    lassign [::wired_cases::standin_run {idle_one 5.01n idle_zero 1n} idle.sp idle_na] \
+            status ratio value
+    list $status $ratio [format %.2f $value]
+} -result {0 1.2500 5.01}
+
+test run-standin-idle-past-zero {5.01 nA after a 0 comes through past 5 nA} -body {
+    lassign [::wired_cases::standin_run {idle_one 1n idle_zero 5.01n} idle.sp idle_na] \
+            status ratio value
+    list $status $ratio [format %.2f $value]
+} -result {0 1.2500 5.01}
+
+test run-standin-idle-wrong {a stuck Q gives the wrong-bit notice and no current} -body {
+    lassign [::wired_cases::standin_run {stuck 1} idle.sp idle_na] status ratio value output
+    list $status $value [regexp -line {^wrong bit held and no rest current printed$} $output]
+} -result {0 none 1}
 
 # ---------------------------------------------------------------------
 # Cleanup

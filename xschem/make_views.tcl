@@ -320,6 +320,11 @@ proc views::array_setup {cell} {
 # n x 0.1 ns: row k is strobed at 350 k + 300, when SAE falls, and held
 # until 350 k + 600, when the next SAE rises. The run ends there, after
 # the reset and integration that follow the last read.
+#
+# Every crossing of half the supply by a Q is echoed as a q_edge line,
+# its time interpolated between samples. The edge loop tests 35 samples
+# at once and steps through only those that hold a crossing, because a
+# loop over every sample of 16 columns takes about 8 s in ngspice.
 proc views::array_control {size} {
     set indices {}
     for {set k 0} {$k < $size} {incr k} { lappend indices $k }
@@ -331,6 +336,7 @@ proc views::array_control {size} {
     set text [string map [list @INDICES@ $indices @LAST@ $last \
         @READS@ $reads_ns @END@ $end_ns @LATE@ $late @SIZE@ [expr {$size * $size}]] {.control
 set noaskquit
+set num_threads=1
 tran 0.1n @END@n 0 50p
 
 * Supply and energy
@@ -388,6 +394,40 @@ if unresolved eq 0
   print bit_errors
 else
   echo $&unresolved samples of Q unresolved and no bit_errors printed
+end
+
+* Q edges at half the supply
+let half = rail / 2
+let last = length(v(q0)) - 1
+foreach column @INDICES@
+  let level = v(q$column)
+  let high  = level gt half
+  let steps = high[1,last] - high[0,last - 1]
+  let first = 0
+  while first lt last
+    let final = first + 34
+    if final ge last
+      let final = last - 1
+    end
+    if vecmax(abs(steps[first,final])) gt 0
+      let sample = first
+      while sample le final
+        if steps[sample] ne 0
+          let before   = level[sample]
+          let after    = level[sample + 1]
+          let edge_ns  = (sample + (half - before) / (after - before)) * 0.1
+          let edge_row = floor(edge_ns / 35)
+          if steps[sample] gt 0
+            echo q_edge row $&edge_row column $column rise $&edge_ns ns
+          else
+            echo q_edge row $&edge_row column $column fall $&edge_ns ns
+          end
+        end
+        let sample = sample + 1
+      end
+    end
+    let first = first + 35
+  end
 end
 .endc}]
     return $text

@@ -1,0 +1,1 @@
+# LEF writer, outside the design digest

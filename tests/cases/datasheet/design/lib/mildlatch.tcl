@@ -1,0 +1,1 @@
+# Library entry of the datasheet test

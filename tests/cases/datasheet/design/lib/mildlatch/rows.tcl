@@ -1,0 +1,1 @@
+# Row router of the datasheet test

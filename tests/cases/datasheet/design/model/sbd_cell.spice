@@ -1,0 +1,1 @@
+* cell model of the datasheet test

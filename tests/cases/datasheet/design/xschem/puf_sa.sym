@@ -1,0 +1,2 @@
+v {xschem version=3.4.5 file_version=1.2}
+K {type=subcircuit}

@@ -22,6 +22,9 @@ The tools below are used. The machine image provides every one of them, and `.ci
 | ngspice | the benches |
 | Tcl 8.6 with tcllib | the layout library and the own tests (tcltest) |
 | GNU make | the build |
+| OpenROAD | one read of the LEF views with the kit's technology LEF |
+| Icarus Verilog | the behavioural model and its comparison with the array read |
+| Python 3 with matplotlib | the datasheet table and its pictures |
 
 The process kit is sky130A under the folder that `PDK_ROOT` names, which must be set.
 
@@ -91,7 +94,7 @@ The folders of the project are listed below.
 | doc/ | the design review record, the bench report, the layout and sizing report, the crossings report, the library manual and the pair-balance check |
 | tests/ | own tests, tests/cases (inputs written here) and tests/faults (planted patches); files taken from elsewhere will go to tests/fixtures |
 
-The behavioural model and the LEF views will get the folders verilog/ and lef/ when they are built. Everything under `build/` is generated and is never committed, nor are GDS files, waveforms or extraction output.
+Everything under `build/` is generated and is never committed, nor are GDS files, waveforms or extraction output.
 
 ## 7 Plan and releases
 
