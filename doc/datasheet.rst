@@ -30,7 +30,7 @@ the array in one cycle (Section 8).
 =================
 
 The signal path of puf_sa is shown below. RST holds both bitlines at 0 V
-through the bitline resets and clears the latch. SAE drives the tail switch
+through the bitline resets. SAE drives the tail switch
 through the SAE inverter, and while SAE is low the internal resets hold the
 latch outputs LA and LB and the input-pair drains DA and DB at 0 V. The NOR2
 hold latch keeps the bit through the next reset, and the output buffer drives
@@ -125,17 +125,17 @@ input_cap bench (Section 9.4).
      - analog in
      - met3
      - 34.9 fF input
-     - bitline of the cell side that reads 1
+     - bitline, a broken oxide on it reads 1
    * - BLB
      - analog in
      - met3
      - 34.9 fF input
-     - bitline of the cell side that reads 0
+     - bitline, a broken oxide on it reads 0
    * - RST
      - in
      - met3
      - 18.7 fF input
-     - high resets the bitlines and the latch
+     - high holds BL and BLB at 0 V
    * - SAE
      - in
      - met3
@@ -482,12 +482,179 @@ each Q, with the timing of Section 3.1.
 5.1 Crossings
 =============
 
-@@CROSSINGS@@
+The specification holds from 1.60 V to 1.95 V and from -40 C to 125 C, and
+the CI corners tie each process to one supply and one set of passives. The
+combinations that the ranges allow beyond those corners were run once outside
+CI by ``signoff run signoff/crossings.toml`` on the extracted netlist of the
+design of Section 10. The six crossings are given in the table below.
+
+.. list-table:: Crossings
+   :header-rows: 1
+   :widths: 26 14 12 16 32
+
+   * - Crossing
+     - Process
+     - VDD
+     - Temperature
+     - Passives
+   * - ss_cold
+     - ss
+     - 1.60 V
+     - -40 C
+     - high R, high C
+   * - ff_low_supply_hot
+     - ff
+     - 1.60 V
+     - 125 C
+     - low R, low C
+   * - ss_low_rc_cold
+     - ss
+     - 1.60 V
+     - -40 C
+     - low R, low C
+   * - ss_low_rc_hot
+     - ss
+     - 1.60 V
+     - 125 C
+     - low R, low C
+   * - ff_high_rc_cold
+     - ff
+     - 1.95 V
+     - -40 C
+     - high R, high C
+   * - ff_high_rc_hot
+     - ff
+     - 1.95 V
+     - 125 C
+     - high R, high C
+
+The worst figure of each bench over the six crossings is given in the table
+below, with the nominal extracted wiring. The offset rows take 40 samples at
+each crossing.
+
+.. list-table:: Worst figure of each bench at the crossings
+   :header-rows: 1
+   :widths: 26 16 28 14 16
+
+   * - Row
+     - Worst
+     - Where
+     - Limit
+     - Verdict
+   * - offset_sigma
+     - 7.564 mV
+     - ff_high_rc_hot
+     - 8 mV
+     - met
+   * - offset_3sigma
+     - 24.003 mV
+     - ff_high_rc_hot
+     - +-24 mV
+     - missed
+   * - decision_time
+     - 2.2083 ns
+     - ss_cold, ss_low_rc_cold
+     - 3 ns
+     - met
+   * - idle_current
+     - 3.7201 nA
+     - ff_high_rc_hot
+     - 5 nA
+     - met
+   * - powerup
+     - 35.054 ns
+     - ss_cold, ss_low_rc_cold
+     - 100 ns
+     - met
+   * - array_read
+     - 0
+     - all six crossings
+     - 0
+     - met
+   * - supply
+     - 1.60 V to 1.95 V
+     - all six crossings
+     - 1.60 V to 1.95 V
+     - met
+   * - energy_per_bit
+     - 903.07 fJ
+     - ff_high_rc_hot
+     - none
+     - stretch
+   * - bank_rail_drop
+     - 0.8107%
+     - ff_high_rc_cold
+     - 3%
+     - met
+
+The array and bank_rail figures come from ``signoff sim
+signoff/crossings.toml array`` and ``bank_rail`` at each crossing, and the
+others from the crossings run. The array bench read all 256 bits right at
+every crossing, with an energy per bit from 504.13 fJ at ss_cold to
+903.07 fJ at ff_high_rc_hot.
+
+The offset at ff, 1.95 V and 125 C misses the offset_3sigma limit by
+0.003 mV. The mean there is 1.313 mV, no larger than at the other crossings,
+and the sigma is 7.564 mV against 5.886 mV at the same process and supply at
+-40 C, so the high supply and the high temperature together widen the
+spread. No CI corner is fast, hot and at the high supply for the offset rows,
+so CI does not see the miss, and it stands on the pending list with its
+figure. The latch NMOS M5 and M6 weigh about twice as much on the offset at
+125 C as at -40 C there. A what-if on copies of the extracted netlist with
+both latch pairs at twice their width gave 19.11 mV with the wiring scaled,
+for 0.030 ns more decision time at ss and -40 C, and it is not applied to
+this design. The crossings report gives every crossing of every bench and
+the analysis of the miss in its Sections 4 and 5.
 
 5.2 Wiring corners
 ==================
 
-@@WIRING@@
+signoff's corners scale no wiring capacitor of the netlist that Magic
+extracts, so the command bench decision_wiring scales each one by per-net
+factors taken from the kit's OpenRCX max and min rule files, 1.25 to 1.44 at
+the high side and 0.84 to 1.03 at the low side, and runs the decision, offset
+or idle deck on the copy. The ss corner and the crossings with high passives
+take the high side, and the ff corner and those with low passives the low
+side. The total wiring of 156.52 fF becomes 210.17 fF at the high side and
+137.10 fF at the low side. The CI row decision_time_wiring of Section 4.1
+gives the decision time at the CI corners. The worst figures at the
+crossings are given in the table below, from the crossings run.
+
+.. list-table:: Worst figure at the crossings with scaled wiring
+   :header-rows: 1
+   :widths: 26 16 28 14 16
+
+   * - Row
+     - Worst
+     - Where
+     - Limit
+     - Verdict
+   * - offset_sigma_wiring
+     - 7.892 mV
+     - ff_high_rc_hot
+     - 8 mV
+     - met
+   * - offset_3sigma_wiring
+     - 25.146 mV
+     - ff_high_rc_hot
+     - +-24 mV
+     - missed
+   * - decision_time_wiring
+     - 2.5949 ns
+     - ss_cold
+     - 3 ns
+     - met
+   * - idle_current_wiring
+     - 3.7551 nA
+     - ff_high_rc_hot
+     - 5 nA
+     - met
+
+At the CI corners with scaled wiring the offset sigma is 6.34 mV at ss and
+6.03 mV at ff, mean plus 3 sigma reaches 20.66 mV at ss, and the idle current
+reaches 3.76 nA at ff and 125 C, from the run that the layout report gives in
+its Section 6.6. The power-up bench and the bank's wiring resistors are not
+scaled.
 
 -------------------------------------------------------------------------------
 6 Idle current
@@ -564,7 +731,46 @@ the sign-off run. The word lines and the cells have their own sources, which
 it does not count. The array report compares the tt figure with a node by
 node sum of C V^2 in its Section 5.
 
-@@RESOLUTION@@
+7.3 Current resolution
+======================
+
+The current resolution is the least I0 of a broken oxide that puf_sa reads
+right in one read cycle against the leakiest unbroken oxide of the model
+array, 7.5 nA, the worst over 40 mismatch samples of the broken oxide on BL
+and on BLB, each after the hold latch was set to the wrong and to the right
+bit. It is found by bisection on I0 in the resolution bench, which CI does not
+run, and `make resolution` runs it. The figures are given in the table below,
+from ``signoff run signoff/resolution.toml`` on the extracted netlist, with
+the cell current at the row's full supply and the bitline at 0 V.
+
+.. list-table:: Current resolution, worst of 40 samples
+   :header-rows: 1
+   :widths: 16 18 22 22 22
+
+   * - Corner
+     - Least I0, nA
+     - Cell current, nA
+     - Hand estimate of I0, nA
+     - Margin to the 1 nA floor
+   * - tt
+     - 0.0850
+     - 38.7
+     - 0.069
+     - 11.8 times
+   * - ss
+     - 0.3115
+     - 36.4
+     - 0.247
+     - 3.2 times
+
+The weakest broken oxide of the model array has an I0 of 1 nA, so every cell
+of the array lies above the resolution at both corners. The hand estimate
+takes the charge that the input-referred offset at mean plus 3 sigma needs on
+a 17 fF bitline in the 20 ns integration, adds the current of the unbroken
+oxide and converts the sum to I0 through the cell model. The bench needs 1.22
+times the estimate at tt and 1.26 times at ss. The holding of the right bit
+is the harder case in 35 of 40 samples at tt and in all 40 at ss. The
+resolution report gives the bench and the hand estimate in full.
 
 -------------------------------------------------------------------------------
 8 Bank
@@ -704,7 +910,52 @@ is obsolete since LEF 5.6, and OpenROAD ignores it. The origin of puf_sa is at
 its corner. signoff's lef check of the same sign-off run found every port a
 pin and no metal outside the pins and obstructions, in both cells.
 
-@@VERILOG@@
+9.3 Behavioural Verilog
+=======================
+
+verilog/puf_sa.v and verilog/puf_sa_bank.v model the block and the bank for
+digital simulation, with the ports of the schematic symbols in the same
+order, a time scale of 1 ns and the decision time as the real parameter
+DECISION_TIME, 1.321 ns by default, the worst decision time at tt. The model
+is digital at its ports, and its behaviour is given in the table below.
+
+.. list-table:: Behaviour of the model
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Q
+   * - SAE rises with RST low, BL 1 and BLB 0
+     - 1 after DECISION_TIME
+   * - SAE rises with RST low, BL 0 and BLB 1
+     - 0 after DECISION_TIME
+   * - SAE rises with BL equal to BLB, or with RST high
+     - x after DECISION_TIME
+   * - SAE falls or RST rises before DECISION_TIME has passed
+     - x
+   * - RST high, SAE low
+     - held
+   * - VDD not 1 or VSS not 0
+     - x, and x after the supply returns until the next evaluation
+
+BL and BLB say which bitline carries the broken oxide, and the model takes
+them when SAE rises. Icarus Verilog 13 compiles both files with -Wall and
+gives no warning.
+
+check/verilog_compare.tcl runs the bitline pattern of the committed model
+array through the bank model in Icarus Verilog with the timing of the array
+bench and compares the result with the transistor-level read of the array
+bench at tt. Every Q must hold the same bit at every strobe, and each model Q
+edge must lie within 1.321 ns of the transistor-level edge of the same column,
+row and direction, which the array bench prints. `make verilog` runs it on the
+array run of the last sign-off run, and CI runs it on its own. On the array
+bench run at tt of the design of Section 10, all 256 bits were equal, and the
+119 transistor-level edges lay 0.91 ns to 0.93 ns after SAE for a rising Q and
+1.03 ns to 1.09 ns for a falling Q, so the worst difference from the model was
+0.412 ns. Two planted model bugs must fail the comparison, and both do in the
+tests of the script. One inverts Q of column 9 and gives 240 of 256 bits
+equal. The other gives each read the bit of the read before and gives 128 of
+256 bits equal.
 
 9.4 Benches
 ===========
@@ -760,7 +1011,7 @@ The runs are given in the table below.
    * - ``signoff sim signoff/puf_sa.toml input_cap --corner C``
      - signoff/puf_sa.toml
      - the input capacitance of Section 2
-   * - @@RESOLUTION_RUN@@
+   * - ``signoff run signoff/resolution.toml``
      - signoff/resolution.toml
      - the current resolution of Section 7
 

@@ -58,12 +58,18 @@ proc spicerun::Lines {lines} {
 # missing command, a non-zero exit, an error line, an undefined parameter
 # or a checkvalid warning raises an error. After a checkvalid warning
 # ngspice goes on with a false value, so that warning counts as an error.
-proc spicerun::run {deck {command ngspice}} {
+# A garbled stop time can turn a transient of nanoseconds into one of
+# seconds, so a run longer than the time limit is ended and fails.
+proc spicerun::run {deck {command ngspice} {limit 600}} {
     variable errors
 
     set program [auto_execok $command]
     if {$program eq ""} {
         Fail "ngspice command \"$command\" not found"
+    }
+    set timeout [auto_execok timeout]
+    if {$timeout eq ""} {
+        Fail "timeout command not found"
     }
 
     set folder [Folder]
@@ -74,7 +80,7 @@ proc spicerun::run {deck {command ngspice}} {
 
         # ngspice reads .spiceinit from the folder it starts in.
         cd $folder
-        set status [catch {exec {*}$program -b deck.sp << {} 2>@1} output]
+        set status [catch {exec {*}$timeout $limit {*}$program -b deck.sp << {} 2>@1} output options]
     } finally {
         cd $here
         file delete -force -- $folder
@@ -83,6 +89,12 @@ proc spicerun::run {deck {command ngspice}} {
     # A fatal stop names its cause a few lines above its own error line,
     # so a failed run reports the error lines and the last lines.
     set found [lsearch -all -inline -regexp [split $output \n] $errors]
+    if {$status != 0} {
+        set code [dict get $options -errorcode]
+    }
+    if {$status != 0 && [lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
+        Fail "ngspice did not finish within $limit s"
+    }
     if {$status != 0} {
         set last [lrange [split [string trim $output] \n] end-4 end]
         Fail "ngspice failed: [Lines [concat [lrange $found 0 4] $last]]"

@@ -19,7 +19,7 @@ module puf_sa_bank #(
     genvar column;
 
     generate
-        for (column = 0; column < 16; column = column + 1) begin : x
+        for (column = 0; column < 16; column = column + 1) begin : columns
             puf_sa #(
                 .DECISION_TIME (DECISION_TIME)
             ) sense (

@@ -182,6 +182,12 @@ With 27 fF the estimate gives 0.090 nA at tt and 0.332 nA at ss from V_os,
 6% and 7% above the bench. From the offset of sample 15 it gives 0.080 nA
 and 0.284 nA, and the bench reads that sample 1.06 and 1.10 times higher.
 
+The input_cap bench gives 16.46 fF at BL with RST and SAE low at tt
+(datasheet of puf_sa, Section 2), so a bitline of the array carries about
+32 fF before the kick of the tail. With 32 fF the estimate rises to about
+1.18 times the bench at tt and 1.20 times at ss, still well within a factor
+of 2.
+
 The estimate also leaves out three effects that the bench holds.
 
 * When RST falls, and then as TAIL drifts down during the integration, both

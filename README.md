@@ -46,7 +46,11 @@ signoff applies no wiring-capacitance corner to the netlist that Magic extracts,
 
     make wiring
 
-`make layout` builds only the GDS files. The build step of a planted fault makes only the GDS files that its check reads, for example `make -j4 build/gds/puf_sa.gds`. `.ci/run` runs `make`, then `make balance` and `make wiring`, then `make test`, prints `signoff/pending`, and fails unless the sign-off verdict is PASS or OPEN, both checks pass and the own tests pass with no case skipped. The own tests run last because the cases on the extracted puf_sa need the build. It runs with an empty HOME.
+`make lef` writes the LEF views of puf_sa and the bank into `build/lef/` from the built GDS, and the sign-off run compares them with the committed copies in `lef/`. `make verilog` runs the committed pattern of the model array through the behavioural bank model in Icarus Verilog and compares every Q and every Q edge with the array bench's read at tt in the last sign-off run. `make datasheet` writes the specification table from the last sign-off run into `build/datasheet/` and fails if it differs from the table in `doc/datasheet.rst`. `make pictures` draws the datasheet pictures into `build/datasheet/pictures/` with matplotlib from a virtual environment under `build/venv/`, and `make pictures PICTURES=doc/pictures` renews the committed copies.
+
+Two benches run outside CI. `make resolution` finds the current resolution of puf_sa at tt and ss by bisection over 40 mismatch samples (`doc/resolution.rst`), and `make input_cap` measures the input capacitance of BL, BLB, RST and SAE at tt (`doc/hand/input_cap.rst`). The crossings of the supply, temperature, process and passives ranges run with `signoff run signoff/crossings.toml` (`doc/crossings.rst`).
+
+`make layout` builds only the GDS files. The build step of a planted fault makes only the GDS files that its check reads, for example `make -j4 build/gds/puf_sa.gds`. `.ci/run` runs `make`, then `make balance`, `make wiring`, `make verilog`, `make datasheet` and `make pictures`, then `make test`, prints `signoff/pending`, and fails unless the sign-off verdict is PASS or OPEN, every check passes and the own tests pass with no case skipped. The own tests run last because the cases on the extracted puf_sa need the build. It runs with an empty HOME.
 
 `make array` rebuilds the 16x16 model array from its seed into `build/model/` and fails if it differs from the committed copy in `model/`. The command below reads the array of another seed with the same bench at one corner and prints its bit errors. It is a score of the design and not a gate, so CI does not run it.
 
@@ -86,13 +90,15 @@ The folders of the project are listed below.
 |---|---|
 | lib/ | the Magic Tcl primitive library (`lib/mildlatch.tcl` loads it) |
 | layout/ | one Magic Tcl build script per cell, and the batch wrapper `build.tcl` |
-| benches/ | the ngspice decks of the offset, decision, idle and power-up rows, and the command benches `bank_rail.tcl` of the bank's rail drop and `decision_wiring.tcl` of the decision time at the kit's wiring corners, which signoff runs |
+| benches/ | the ngspice decks of the offset, decision, idle and power-up rows, the resolution and input-capacitance decks, and the command benches `bank_rail.tcl` of the bank's rail drop and `decision_wiring.tcl`, which runs the decision, offset or idle deck at the kit's wiring corners, all of which signoff runs |
 | model/ | the B-source model of the soft-breakdown cell, its Tcl package, the batch ngspice runner that it and the bench tests share, the array generator `puf_array.tcl`, and the generated array `puf_array16.spice` with its expected bits `puf_array16.map` |
-| check/ | the pair-balance check of the extracted netlist and its ngspice AC comparison, the wiring factors of the kit's capacitance corners and the check that the wiring bench at factor 1.0 reads as the decision row |
+| check/ | the pair-balance check of the extracted netlist and its ngspice AC comparison, the wiring factors of the kit's capacitance corners, the check that the wiring bench at factor 1.0 reads as the decision row, and the comparison of the behavioural model with the array read |
+| verilog/ | the behavioural models of puf_sa and the bank |
+| lef/ | the committed LEF views, which `layout/lef.tcl` writes |
 | xschem/ | symbols and schematics of puf_sa, the 16-column bank puf_sa_bank and the primitives, the array testbench `array_tb.sch` and the array symbol `puf_array16.sym`, `make_views.tcl`, which writes the views of the bank, of the tile test instances and of the array testbench, and `netlist.sh` |
 | signoff/ | the configuration, the locked limits copy, the pending list, and the configuration of the crossings run that CI does not run |
-| doc/ | the design review record, the bench report, the layout and sizing report, the crossings report, the library manual and the pair-balance check |
-| tests/ | own tests, tests/cases (inputs written here) and tests/faults (planted patches); files taken from elsewhere will go to tests/fixtures |
+| doc/ | the datasheet with its script `datasheet.py` and its pictures, the design review record, the bench report, the layout and sizing report, the array report, the crossings report, the resolution report, the library manual, the pair-balance check and the hand checks under `doc/hand/` |
+| tests/ | own tests, tests/cases (inputs written here), tests/fixtures (files taken from a run, such as the array bench log of the model comparison) and tests/faults (planted patches) |
 
 Everything under `build/` is generated and is never committed, nor are GDS files, waveforms or extraction output.
 
