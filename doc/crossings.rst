@@ -306,13 +306,14 @@ limits are valid.
 
 The commands below were run in that order in the project working tree at
 commit f9f6552, after the full build of that tree had ended, with PDK_ROOT set
-to the folder that holds sky130A and OMP_NUM_THREADS set to 1.
+to the folder that holds sky130A and OMP_NUM_THREADS set to 1. OUT stands
+for a scratch folder outside the repository.
 
 ::
 
     signoff validate signoff/crossings.toml
     signoff sim -j 3 signoff/crossings.toml idle idle_wiring offset offset_wiring \
-        --corner tt --samples 3 --out /tmp/work_crossings/sim_tt
+        --corner tt --samples 3 --out OUT/sim_tt
     signoff run signoff/crossings.toml -j 3
 
 The ``signoff sim`` command is the tt comparison of Section 2.2. The
@@ -330,9 +331,9 @@ once.
 
     signoff validate signoff/crossings.toml
     signoff sim signoff/crossings.toml array --corner NAME \
-        --out /tmp/work_crossings2/array_NAME
+        --out OUT/array_NAME
     signoff sim signoff/crossings.toml bank_rail --corner NAME \
-        --out /tmp/work_crossings2/bank_rail_NAME
+        --out OUT/bank_rail_NAME
 
 Each ``signoff sim`` run extracted its cell again and made one simulation on
 one ngspice thread. An array run took 188 s to 267 s of wall time and a
@@ -1245,5 +1246,5 @@ were made once by hand in the working tree of Section 3.3. The figures of
 the ``signoff run`` come from spec/values.csv and the run logs under
 build/signoff/crossings, which are not kept, and copies of values.csv,
 table.md and report.json were taken from them when the run ended. The array
-and bank_rail runs left their values.csv, table.md and logs under
-/tmp/work_crossings2, which are not kept either.
+and bank_rail runs left their values.csv, table.md and logs in a scratch
+folder, which is not kept either.
