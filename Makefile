@@ -23,7 +23,7 @@ ARRAY     := build/model/puf_array16.spice build/model/puf_array16.map
 
 export PDK_ROOT PDK
 
-.PHONY: all layout netlist array draw lef signoff balance wiring resolution verilog input_cap clean
+.PHONY: all layout netlist array draw lef signoff balance wiring resolution input_cap verilog datasheet pictures clean
 
 all: signoff
 
@@ -190,8 +190,6 @@ verilog:
 # committed copies once they have been looked at.
 DATASHEET_PYTHON ?= build/venv/bin/python
 PICTURES         ?= build/datasheet/pictures
-
-.PHONY: datasheet pictures
 
 datasheet:
 	@mkdir -p build/datasheet
