@@ -257,7 +257,8 @@ read may start when VDD reaches 90% of its value, and its bit is valid one
 decision time after its SAE rises. Before that first evaluation Q is
 undefined, because the hold latch comes up in an arbitrary state. The
 power-up figure is the time from the start of a 10 ns ramp from 0 V to the
-first valid bit, the worse of a 1 and a 0 (Section 4).
+first valid bit, the worse of a 1 and a 0. It is 34.96 ns at worst, at ss,
+against the 100 ns limit (Section 4.1).
 
 3.3 Between reads
 =================
@@ -903,7 +904,8 @@ doc/hand/lef_openroad.tcl`` from the project root.
      - 11713
      - met3, RST, SAE, VDD and VSS on met5
 
-Each file gave "created 1 library cells" with no error. The one warning,
+A placer reads the technology LEF first and then both abstracts, as the
+script does. Each file gave "created 1 library cells" with no error. The one warning,
 LEFPARS-2008, says that the NOWIREEXTENSIONATPIN statement that Magic writes
 is obsolete since LEF 5.6, and OpenROAD ignores it. The origin of puf_sa is at
 0.730 um, 16.340 um from the corner of its boundary, and that of the bank at
@@ -940,7 +942,11 @@ is digital at its ports, and its behaviour is given in the table below.
 
 BL and BLB say which bitline carries the broken oxide, and the model takes
 them when SAE rises. Icarus Verilog 13 compiles both files with -Wall and
-gives no warning.
+gives no warning. A testbench of the block above the bank compiles them with
+its own files, as below, and may set DECISION_TIME to the corner it models,
+for example 2.208 for ss at -40 C.
+
+    iverilog -Wall -g2005 -o read.vvp verilog/puf_sa.v verilog/puf_sa_bank.v TESTBENCH.v
 
 check/verilog_compare.tcl runs the bitline pattern of the committed model
 array through the bank model in Icarus Verilog with the timing of the array
@@ -1001,13 +1007,24 @@ The runs are given in the table below.
    * - sign-off run, `make`
      - signoff/puf_sa.toml
      - the specification table, the bank's rail drop, the LEF checks, the
-       idle window and the array read picture
+       offset histograms and the array read picture
    * - crossings run, ``signoff run signoff/crossings.toml``
      - signoff/crossings.toml
      - Section 5
    * - ``signoff sim signoff/puf_sa.toml decision --corner tt,ss,ff --at temp=-40,0,27,85,125``
      - signoff/puf_sa.toml
      - the decision time against temperature
+   * - ``signoff sim signoff/puf_sa.toml array --corner tt``
+     - signoff/puf_sa.toml
+     - the comparison of the behavioural model in Section 9.3
+   * - ``signoff sim signoff/crossings.toml array`` and ``bank_rail`` at
+       each crossing
+     - signoff/crossings.toml
+     - the array and bank figures of Section 5.1
+   * - ``tclsh doc/hand/idle_window.tcl`` on the idle run at ff and 125 C
+       of the sign-off run
+     - signoff/puf_sa.toml
+     - the decay of the idle current in Section 6.2
    * - ``signoff sim signoff/puf_sa.toml input_cap --corner C``
      - signoff/puf_sa.toml
      - the input capacitance of Section 2
