@@ -1248,3 +1248,15 @@ spec check took 841 s and the faults check 627 s, against 1175 s for the
 faults in that run. The verdict, the pair balance, the own tests and the
 specification table and its values were the same as in the 8-core run of
 5122d54.
+
+The release views of step 6 add the LEF writing, the Verilog comparison, the
+datasheet table and its pictures to the same script. On a clean clone of
+project commit 37eacae pinned to 2 cores with taskset, .ci/run ended in
+2087 s by its own count, 34 min 48 s under GNU time, and 50.4 minutes of CPU
+time, against the 60 minute limit. The spec check took 1091 s and the faults
+check 747 s. On a clean clone of project commit 57ba46e, which changes only
+text of the datasheet outside its specification table, with all 8 cores, it
+ended in 1142 s by its own count and 19 min 2 s under GNU time. Both runs gave
+the sign-off verdict PASS, the pair balance, the wiring unity check, the
+Verilog comparison and the datasheet comparison passed, and the own tests
+gave 1196 passed, 0 failed.
