@@ -47,8 +47,9 @@ DESIGN_SOURCES = [
 # table, so a change to it must not move the digest.
 NOT_DESIGN = {"layout/lef.tcl"}
 
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-LIMIT  = re.compile(r"(?:at least (?P<least>\S+?)(?:, (?=at most))?)?(?:at most (?P<most>\S+))?")
+NUMBER      = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+NUMBER_CELL = re.compile(r"(?P<lead>\s*(?:\* )?- )(?P<figure>[-+]?(?:\d+\.?\d*|\.\d+))")
+LIMIT       = re.compile(r"(?:at least (?P<least>\S+?)(?:, (?=at most))?)?(?:at most (?P<most>\S+))?")
 
 DECISION_TEMPERATURES = (-40, 0, 27, 85, 125)
 
@@ -401,6 +402,26 @@ def marked_block(path):
     return lines[begin + 1:end]
 
 
+def last_place(text):
+    """One unit of the last decimal written in a figure."""
+    decimals = text.split(".", 1)[1] if "." in text else ""
+    return 10.0 ** -len(decimals)
+
+
+# A figure cell may differ by one unit of its last written decimal, since
+# ngspice on another processor was seen to print 0.8106 for 0.8107 here.
+# Every other line, and any cell that is not a figure alone, must be equal.
+def same_line(committed, fresh):
+    if committed == fresh:
+        return True
+    old, new = NUMBER_CELL.fullmatch(committed), NUMBER_CELL.fullmatch(fresh)
+    if not old or not new or old["lead"] != new["lead"]:
+        return False
+    unit = min(last_place(old["figure"]), last_place(new["figure"]))
+    difference = abs(float(old["figure"]) - float(new["figure"]))
+    return difference <= unit * (1 + 1e-9)
+
+
 def compare_mode(arguments):
     if len(arguments) != 2:
         raise Usage()
@@ -409,6 +430,11 @@ def compare_mode(arguments):
     committed = trimmed(marked_block(datasheet))
     if fresh == committed:
         print(f"datasheet: the specification table of {datasheet} equals {generated}")
+        return 0
+    if len(fresh) == len(committed) and all(map(same_line, committed, fresh)):
+        moved = sum(1 for old, new in zip(committed, fresh) if old != new)
+        print(f"datasheet: the specification table of {datasheet} equals {generated}"
+              f" but for {moved} figure{'' if moved == 1 else 's'} one unit apart in the last decimal")
         return 0
     sys.stdout.writelines(difflib.unified_diff(
         [line + "\n" for line in committed], [line + "\n" for line in fresh],

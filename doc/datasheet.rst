@@ -1037,3 +1037,7 @@ virtual environment with the matplotlib of doc/requirements.txt, and
 doc/pictures/pictures.txt gives the run and digest of each. CI writes the
 specification table again from its own sign-off run and compares it with
 Section 4.1, and it draws the pictures into build/ without comparing them.
+The comparison lets a figure that stands alone in its cell differ by one
+unit of its last decimal and holds every other cell and line to equality,
+because ngspice on the CI machine printed the ff bank rail drop as 0.8106 %
+where the machine that wrote this table printed 0.8107 %.

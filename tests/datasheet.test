@@ -394,13 +394,59 @@ test compare-trailing-blanks {trailing blanks in the datasheet pass} -body {
     lindex [::datasheet_cases::run compare [::datasheet_cases::expected] [::datasheet_cases::datasheet $table]] 0
 } -result 0
 
-test compare-changed {a changed line fails and is shown as a diff} -body {
-    set table [string map {{- 2.2083} {- 2.2084}} [::datasheet_cases::slurp [::datasheet_cases::expected]]]
+test compare-changed {a figure two units apart fails and is shown as a diff} -body {
+    set table [string map {{- 2.2083} {- 2.2085}} [::datasheet_cases::slurp [::datasheet_cases::expected]]]
     set output [::datasheet_cases::output compare [::datasheet_cases::expected] [::datasheet_cases::datasheet $table]]
     list [lindex [::datasheet_cases::run compare [::datasheet_cases::expected] [::datasheet_cases::datasheet $table]] 0] \
-         [regexp -line {^-     - 2\.2084$} $output] [regexp -line {^\+     - 2\.2083$} $output] \
+         [regexp -line {^-     - 2\.2085$} $output] [regexp -line {^\+     - 2\.2083$} $output] \
          [lindex [split $output \n] end]
 } -match glob -result {1 1 1 {datasheet: the specification table of * differs from *expected_table.rst}}
+
+test compare-one-unit-above {a committed figure one unit above passes} -body {
+    set table [string map {{- 2.2083} {- 2.2084}} [::datasheet_cases::slurp [::datasheet_cases::expected]]]
+    ::datasheet_cases::run compare [::datasheet_cases::expected] [::datasheet_cases::datasheet $table]
+} -match glob -result {0 {datasheet: the specification table of * equals *expected_table.rst but for 2 figures one unit apart in the last decimal}}
+
+test compare-one-unit-below {a committed figure one unit below passes} -body {
+    set table [string map {{- 2.2083} {- 2.2082}} [::datasheet_cases::slurp [::datasheet_cases::expected]]]
+    ::datasheet_cases::run compare [::datasheet_cases::expected] [::datasheet_cases::datasheet $table]
+} -match glob -result {0 {datasheet: the specification table of * equals *expected_table.rst but for 2 figures one unit apart in the last decimal}}
+
+test compare-finer-decimal {the finer of two written figures sets the unit} -body {
+    set table [string map {{- 2.2083} {- 2.20845}} [::datasheet_cases::slurp [::datasheet_cases::expected]]]
+    lindex [::datasheet_cases::run compare [::datasheet_cases::expected] [::datasheet_cases::datasheet $table]] 0
+} -result 1
+
+test compare-finer-decimal-inside {a figure one unit of the finer decimal apart passes} -body {
+    set table [string map {{- 22.25} {- 22.251}} [::datasheet_cases::slurp [::datasheet_cases::expected]]]
+    lindex [::datasheet_cases::run compare [::datasheet_cases::expected] [::datasheet_cases::datasheet $table]] 0
+} -result 0
+
+test compare-changed-place {a changed place fails} -body {
+    set table [string map {{- ss temp=-40} {- ff temp=-40}} [::datasheet_cases::slurp [::datasheet_cases::expected]]]
+    lindex [::datasheet_cases::run compare [::datasheet_cases::expected] [::datasheet_cases::datasheet $table]] 0
+} -result 1
+
+test compare-changed-digest {a design digest one digit apart fails} -body {
+    set text  [::datasheet_cases::slurp [::datasheet_cases::expected]]
+    regexp {design digest ([0-9a-f]+)} $text -> digest
+    set first [string index $digest 0]
+    set other [expr {$first eq "0" ? "1" : "0"}]
+    set table [string map [list "design digest $digest" "design digest $other[string range $digest 1 end]"] $text]
+    lindex [::datasheet_cases::run compare [::datasheet_cases::expected] [::datasheet_cases::datasheet $table]] 0
+} -result 1
+
+test compare-figure-for-blank {a figure where the table has none fails} -body {
+    set text  [::datasheet_cases::slurp [::datasheet_cases::expected]]
+    set table [regsub -line {^(   \* - scan-chain bits shifted out wrong\n     - at most 0\n)     -$} $text {\1     - 0}]
+    list [expr {$table ne $text}] \
+         [lindex [::datasheet_cases::run compare [::datasheet_cases::expected] [::datasheet_cases::datasheet $table]] 0]
+} -result {1 1}
+
+test compare-extra-line {an extra line fails} -body {
+    set table [string map {{- 2.2083} "- 2.2083\n     - 2.2083"} [::datasheet_cases::slurp [::datasheet_cases::expected]]]
+    lindex [::datasheet_cases::run compare [::datasheet_cases::expected] [::datasheet_cases::datasheet $table]] 0
+} -result 1
 
 test compare-no-begin {a datasheet without the begin marker fails} -body {
     set path [::datasheet_cases::datasheet [::datasheet_cases::slurp [::datasheet_cases::expected]]]
