@@ -1260,3 +1260,14 @@ ended in 1142 s by its own count and 19 min 2 s under GNU time. Both runs gave
 the sign-off verdict PASS, the pair balance, the wiring unity check, the
 Verilog comparison and the datasheet comparison passed, and the own tests
 gave 1196 passed, 0 failed.
+
+The project CI machine then failed the datasheet comparison of that commit,
+because its sign-off run printed the ff bank rail drop as 0.8106 % against
+0.8107 % in the committed table. After the comparison was changed to let a
+figure alone in its cell differ by one unit of its last decimal, a clean clone
+of project commit 40e74a9 ran .ci/run with all 8 cores in 1009 s by its own
+count and 16 min 50 s under GNU time, and pinned to 2 cores with taskset in
+2347 s by its own count, 39 min 8 s under GNU time and 58.8 minutes of CPU
+time. The spec check took 1347 s and the faults check 770 s on 2 cores. Both
+runs gave the sign-off verdict PASS, every comparison passed, and the own
+tests gave 1204 passed, 0 failed.
