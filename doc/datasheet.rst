@@ -1039,5 +1039,6 @@ specification table again from its own sign-off run and compares it with
 Section 4.1, and it draws the pictures into build/ without comparing them.
 The comparison lets a figure that stands alone in its cell differ by one
 unit of its last decimal and holds every other cell and line to equality,
-because ngspice on the CI machine printed the ff bank rail drop as 0.8106 %
-where the machine that wrote this table printed 0.8107 %.
+because the project CI run of the release views printed the ff bank rail
+drop as 0.8106 % where the sign-off run behind this table printed 0.8107 %
+(array report, Section 8).

@@ -579,13 +579,17 @@ of mild-latch architecture that now carries the fix.
        commit, and a datasheet figure names its run by configuration, bench,
        corner and input digest. Commits are named only in CI logs and in
        prose reports (Section 3.5).
-     - The lef and [[rebuilt]] checks and the datasheet comparison in CI.
+     - The lef and [[rebuilt]] checks and the datasheet comparison in CI,
+       with the comparison's cases in tests/datasheet.test.
      - Step 6. layout/lef.tcl writes each LEF into build/lef/ with its
        generator and the sha256 of its inputs in its first lines, and the
        sign-off run compares it with the copy in lef/. doc/datasheet.py
        writes the specification table into build/datasheet/ with the
        configuration, the run folder and the design digest, and CI fails
-       when it differs from the datasheet's table.
+       when it differs from the datasheet's table. A figure alone in its
+       cell may differ by one unit of its last decimal, which the CI run
+       of the release views showed ngspice to need (array report,
+       Section 8).
    * - R22
      - At ss and -40 C the decision time is 2.569 ns at the extracted
        wiring, 2.958 ns with every wiring capacitor scaled by 1.3 and

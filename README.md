@@ -46,7 +46,7 @@ signoff applies no wiring-capacitance corner to the netlist that Magic extracts,
 
     make wiring
 
-`make lef` writes the LEF views of puf_sa and the bank into `build/lef/` from the built GDS, and the sign-off run compares them with the committed copies in `lef/`. `make verilog` runs the committed pattern of the model array through the behavioural bank model in Icarus Verilog and compares every Q and every Q edge with the array bench's read at tt in the last sign-off run. `make datasheet` writes the specification table from the last sign-off run into `build/datasheet/` and fails if it differs from the table in `doc/datasheet.rst`. A figure alone in its cell may differ by one unit of its last decimal, because the CI machine printed a bank rail drop of 0.8106 % where this one prints 0.8107 %; every other difference fails. `make pictures` draws the datasheet pictures into `build/datasheet/pictures/` with matplotlib from a virtual environment under `build/venv/`, and `make pictures PICTURES=doc/pictures` renews the committed copies.
+`make lef` writes the LEF views of puf_sa and the bank into `build/lef/` from the built GDS, and the sign-off run compares them with the committed copies in `lef/`. `make verilog` runs the committed pattern of the model array through the behavioural bank model in Icarus Verilog and compares every Q and every Q edge with the array bench's read at tt in the last sign-off run. `make datasheet` writes the specification table from the last sign-off run into `build/datasheet/` and fails if it differs from the table in `doc/datasheet.rst`. A figure alone in its cell may differ by one unit of its last decimal, because the project CI run of the release views printed a bank rail drop of 0.8106 % where the sign-off run behind the datasheet printed 0.8107 % (array report, Section 8); every other difference fails. `make pictures` draws the datasheet pictures into `build/datasheet/pictures/` with matplotlib from a virtual environment under `build/venv/`, and `make pictures PICTURES=doc/pictures` renews the committed copies.
 
 Two benches run outside CI. `make resolution` finds the current resolution of puf_sa at tt and ss by bisection over 40 mismatch samples (`doc/resolution.rst`), and `make input_cap` measures the input capacitance of BL, BLB, RST and SAE at tt (`doc/hand/input_cap.rst`). The crossings of the supply, temperature, process and passives ranges run with `signoff run signoff/crossings.toml` (`doc/crossings.rst`).
 
