@@ -244,10 +244,10 @@ is given in the table below.
      - low
      - until the next read, at least 5 ns
 
-A 30 ns read gives 33 Mb/s per column, so the bank reads a 256-bit key in 16
-reads, or 480 ns. Q is taken when SAE falls at the end of the evaluate
-window, and it holds its value until the next SAE rises. RST and SAE must
-never be high together.
+A read with its 5 ns hold takes 35 ns, or 28.6 Mb/s per column, so the bank
+reads a 256-bit key in 16 reads, or 560 ns. Q is taken when SAE falls at the
+end of the evaluate window, and it holds its value until the next SAE rises.
+RST and SAE must never be high together.
 
 3.2 Power-up
 ============
