@@ -23,7 +23,7 @@ ARRAY     := build/model/puf_array16.spice build/model/puf_array16.map
 
 export PDK_ROOT PDK
 
-.PHONY: all layout netlist array draw lef signoff balance wiring resolution input_cap verilog datasheet pictures clean
+.PHONY: all layout netlist array draw lef signoff balance wiring resolution input_cap bank_input_cap sae_edge verilog datasheet pictures clean
 
 all: signoff
 
@@ -166,6 +166,22 @@ resolution: build/gds/puf_sa.gds build/netlist/puf_sa.spice
 # bounds them, so signoff run leaves this bench out.
 input_cap: build/gds/puf_sa.gds build/netlist/puf_sa.spice
 	signoff sim signoff/puf_sa.toml input_cap --corner tt --out build/signoff/input_cap
+
+BANK := build/gds/puf_sa.gds build/gds/puf_sa_bank.gds build/netlist/puf_sa_bank.spice
+
+bank_input_cap: $(BANK)
+	signoff sim signoff/puf_sa.toml bank_input_cap --corner tt,ss,ff \
+	    --out build/signoff/bank_input_cap
+
+# ---------------------------------------------------------------------
+# SAE edge of the bank
+# ---------------------------------------------------------------------
+
+# The slow corner when cold, where the edge lengthens the decision time
+# most. The bench scales the bank's wiring capacitors itself.
+sae_edge: $(BANK)
+	signoff sim signoff/puf_sa.toml sae_edge --corner ss --at temp=-40 \
+	    --out build/signoff/sae_edge
 
 # ---------------------------------------------------------------------
 # Behavioural model

@@ -11,9 +11,13 @@ puf_sa decision time at a 10 mV input
 .param cbitline  = 17f
 .param cload     = 10f
 .param edge      = 0.1n
+.param sae_ramp  = 0.1n
 .param common    = 0.04
 .param half_step = 5m
 .param large     = 0.25
+
+* SAE rises linearly over sae_ramp, so its 10-90% time at the pin is
+* 0.8 sae_ramp. The falls of SAE keep the short edge.
 
 * Three reads: a large 0, then +10 mV, then -10 mV, so each timed read
 * starts from the opposite held bit. The evaluate windows are 10 ns, twice
@@ -44,9 +48,9 @@ Vdd   vdd 0 {vdd}
 Vrst  rst 0 pwl(0 {vdd} {t_rst_a} {vdd} {t_rst_a + edge} 0
 +               {t_end_a} 0 {t_end_a + edge} {vdd} {t_rst_b} {vdd} {t_rst_b + edge} 0
 +               {t_end_b} 0 {t_end_b + edge} {vdd} {t_rst_c} {vdd} {t_rst_c + edge} 0)
-Vsae  sae 0 pwl(0 0 {t_sae_a} 0 {t_sae_a + edge} {vdd} {t_end_a} {vdd} {t_end_a + edge} 0
-+               {t_sae_b} 0 {t_sae_b + edge} {vdd} {t_end_b} {vdd} {t_end_b + edge} 0
-+               {t_sae_c} 0 {t_sae_c + edge} {vdd} {t_end_c} {vdd} {t_end_c + edge} 0)
+Vsae  sae 0 pwl(0 0 {t_sae_a} 0 {t_sae_a + sae_ramp} {vdd} {t_end_a} {vdd} {t_end_a + edge} 0
++               {t_sae_b} 0 {t_sae_b + sae_ramp} {vdd} {t_end_b} {vdd} {t_end_b + edge} 0
++               {t_sae_c} 0 {t_sae_c + sae_ramp} {vdd} {t_end_c} {vdd} {t_end_c + edge} 0)
 
 Vswitch switch_on 0 pwl(0 0 {t_sw_a} 0 {t_sw_a + edge} 1 {t_open_a} 1 {t_open_a + edge} 0
 +                       {t_sw_b} 0 {t_sw_b + edge} 1 {t_open_b} 1 {t_open_b + edge} 0

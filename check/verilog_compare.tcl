@@ -9,7 +9,7 @@ namespace eval compare {
     variable root      [file dirname [file dirname [file normalize [info script]]]]
     variable size      16
     variable period    35.0
-    variable limit     1.321
+    variable limit     1.507
     variable corner    tt
     variable seconds   120
     variable number    {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -23,7 +23,7 @@ transistor-level read in RUN_LOG, the run.log of the array bench.
   -map FILE         expected bit map of the model array
                     (model/puf_array16.map)
   -limit NS         largest difference between a model Q edge and the
-                    transistor-level edge (1.321)
+                    transistor-level edge (1.507)
   -decision NS      decision time given to the bank model; by default
                     the model keeps its own
   -corner NAME      corner that RUN_LOG must be from (tt)
@@ -38,13 +38,15 @@ transistor-level Q in the same row and direction within the limit. The
 hold latch starts in an arbitrary state, so the first bit of a column
 may come with or without a transistor-level edge.
 
-The limit is the decision time at tt, 1.321 ns, the larger of the two
-figures of the decision_time row at tt (1.241 ns at -40 C, 1.321 ns at
-125 C, decision bench, puf_sa sign-off configuration). A sense amplifier
-that meets it has each Q edge between SAE and SAE + 1.321 ns, and the
-model puts the edge at SAE + 1.321 ns, so the two lie within 1.321 ns of
-each other. An edge earlier than SAE or later than twice the decision
-time fails, and so does a model edge in the wrong read.
+The limit is the decision time at tt with SAE rising 1.0 ns from 10% to
+90%, 1.507 ns, the larger of the decision bench's two figures at tt with
+sae_ramp = 1.25n (1.459 ns at -40 C, 1.507 ns at 125 C, puf_sa sign-off
+configuration). The array bench drives SAE with a 0.1 ns edge, which only
+brings its Q edges earlier. A sense amplifier that meets the limit has
+each Q edge between SAE and SAE + 1.507 ns, and the model puts the edge at
+SAE + 1.507 ns, so the two lie within 1.507 ns of each other. An edge
+earlier than SAE or later than twice the decision time fails, and so
+does a model edge in the wrong read.
 
 Exit status 0 when everything agrees, 1 on any difference or on an
 input or tool that cannot be used, 2 on a wrong command line.}

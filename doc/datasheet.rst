@@ -140,7 +140,8 @@ input_cap bench (Section 9.4).
      - in
      - met3
      - 27.8 fF input
-     - high makes the latch evaluate
+     - high makes the latch evaluate, rising from 10% to 90% in 1.0 ns or
+       less
    * - Q
      - out
      - met3
@@ -156,6 +157,9 @@ input_cap bench (Section 9.4).
      - met1
      -
      - ground, also the substrate and well taps through the guard rings
+
+The decision time holds for an SAE edge of 1.0 ns or less from 10% to 90% at
+the pin, and a slower edge lengthens it (Section 3.1).
 
 Each input capacitance is the largest over the bias states that the
 input_cap bench measures, by an AC analysis at 10 MHz with 10 fF on Q. BL and
@@ -248,6 +252,53 @@ A read with its 5 ns hold takes 35 ns, or 28.6 Mb/s per column, so the bank
 reads a 256-bit key in 16 reads, or 560 ns. Q is taken when SAE falls at the
 end of the evaluate window, and it holds its value until the next SAE rises.
 RST and SAE must never be high together.
+
+SAE must rise from 10% to 90% in 1.0 ns or less at the SAE pin of each
+column. The decision time is counted from SAE at 50% at that pin, and the
+SAE inverter turns the tail switch on only late in a slow edge, so the
+decision time grows with the edge. It is given against the edge in the table
+below at ss, 1.60 V and -40 C, the slowest crossing, with the wiring
+capacitors at the kit's high side, from ``signoff sim signoff/puf_sa.toml
+decision_wiring --corner ss --at temp=-40 --at sae_ramp=0.1n,1.25n,1.5n,2n``
+on the extracted netlist of the design of Section 10. SAE rises there as a
+linear ramp, whose 10% to 90% time is 0.8 times sae_ramp.
+
+.. list-table:: Decision time against the SAE edge at ss, 1.60 V and -40 C
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - SAE 10% to 90% at the pin
+     - Decision time
+     - Limit
+   * - 0.08 ns
+     - 2.5949 ns
+     - 3 ns
+   * - 1.0 ns
+     - 2.9068 ns
+     - 3 ns
+   * - 1.2 ns
+     - 2.9652 ns
+     - 3 ns
+   * - 1.6 ns
+     - 3.0720 ns
+     - 3 ns
+
+The 0.08 ns edge is that of every other bench and of the decision_time rows
+of Section 4.1. The project's row decision_time_sae_edge holds the 1.0 ns
+edge to the limit in every sign-off run. With the extracted wiring the same
+edge gives 2.5144 ns at ss and -40 C and 1.5073 ns at tt and 125 C, from
+``signoff sim signoff/puf_sa.toml decision --corner tt,ss,ff --at
+temp=-40,125 --at sae_ramp=1.25n``.
+
+The bank joins the SAE pins of its 16 columns into one net of 526.7 fF at tt
+(Section 8.2). Two sky130_fd_sc_hd__buf_16 in parallel, fed by one
+sky130_fd_sc_hd__buf_2, drive that net from 10% to 90% in 0.867 ns at every
+column at ss, 1.60 V and -40 C, with every wiring capacitor of the bank
+scaled by 1.476, the largest high-side ratio of the kit's layers. The figure
+comes from ``make sae_edge``, which runs the sae_edge bench on the extracted
+bank. The same bench with one buf_16 gives 1.629 ns, which takes the decision
+time past the 3 ns limit, so the SAE net needs the pair or a driver at least
+as strong. The hand check of the bench is puf_sa_bank SAE edge, hand check.
 
 3.2 Power-up
 ============
@@ -421,13 +472,25 @@ The decision-time and idle-current rows run each corner at -40 C and at
      - ss temp=-40
      - ns
      - met
+   * - decision_time_sae_edge
+     - at most 3
+     - 2.9068
+     - ss sae_ramp=1.25n temp=-40
+     - 2.9068
+     - ss sae_ramp=1.25n temp=-40
+     - 2.9068
+     - ss sae_ramp=1.25n temp=-40
+     - ns
+     - met
 
 .. end specification table
 
 Energy per bit is a stretch row with no limit. The row decision_time_wiring is
 the project's own and runs the decision bench with every wiring capacitor
 scaled by the kit's high-C factors at ss and its low-C factors at ff
-(Section 5.2). The bank's rail drop is the project's own goal of at most 3%.
+(Section 5.2). The row decision_time_sae_edge, also the project's own, runs
+the same bench at ss and -40 C alone with SAE rising 1.0 ns from 10% to 90%
+(Section 3.1). The bank's rail drop is the project's own goal of at most 3%.
 
 4.2 Offset
 ==========
@@ -828,6 +891,32 @@ The ports of the bank are given in the table below, 52 in all.
      - met5
      - straps above and below the VDD strap
 
+The input capacitance of the bank's RST and SAE pins is given in the table
+below, from ``make bank_input_cap``, which runs the bank_input_cap bench on
+the extracted bank at each corner in the way that the input_cap bench of
+Section 2 measures one column, with 10 fF on every Q. Each figure is the
+larger of the rest and evaluate states, and the rest state sets it. It is
+16 times the figure of one column plus the bank's own straps, 98.1 fF on RST
+and 82.4 fF on SAE, and the ss and ff figures carry the nominal wiring. The
+hand check is puf_sa_bank input capacitance, hand check.
+
+.. list-table:: Input capacitance of the bank pins, fF
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Pin
+     - tt
+     - ss
+     - ff
+   * - RST
+     - 397.855
+     - 397.408
+     - 398.230
+   * - SAE
+     - 526.657
+     - 524.542
+     - 528.282
+
 8.3 Size and rails
 ==================
 
@@ -918,8 +1007,9 @@ pin and no metal outside the pins and obstructions, in both cells.
 verilog/puf_sa.v and verilog/puf_sa_bank.v model the block and the bank for
 digital simulation, with the ports of the schematic symbols in the same
 order, a time scale of 1 ns and the decision time as the real parameter
-DECISION_TIME, 1.321 ns by default, the worst decision time at tt. The model
-is digital at its ports, and its behaviour is given in the table below.
+DECISION_TIME, 1.507 ns by default. That is the worst decision time at tt with
+SAE rising 1.0 ns from 10% to 90% (Section 3.1). The model is digital at its
+ports, and its behaviour is given in the table below.
 
 .. list-table:: Behaviour of the model
    :header-rows: 1
@@ -944,7 +1034,7 @@ BL and BLB say which bitline carries the broken oxide, and the model takes
 them when SAE rises. Icarus Verilog 13 compiles both files with -Wall and
 gives no warning. A testbench of the block above the bank compiles them with
 its own files, as below, and may set DECISION_TIME to the corner it models,
-for example 2.208 for ss at -40 C.
+for example 2.514 for ss at -40 C with the same SAE edge.
 
     iverilog -Wall -g2005 -o read.vvp verilog/puf_sa.v verilog/puf_sa_bank.v TESTBENCH.v
 
@@ -952,13 +1042,13 @@ check/verilog_compare.tcl runs the bitline pattern of the committed model
 array through the bank model in Icarus Verilog with the timing of the array
 bench and compares the result with the transistor-level read of the array
 bench at tt. Every Q must hold the same bit at every strobe, and each model Q
-edge must lie within 1.321 ns of the transistor-level edge of the same column,
+edge must lie within 1.507 ns of the transistor-level edge of the same column,
 row and direction, which the array bench prints. `make verilog` runs it on the
 array run of the last sign-off run, and CI runs it on its own. On the array
 bench run at tt of the design of Section 10, all 256 bits were equal, and the
 119 transistor-level edges lay 0.91 ns to 0.93 ns after SAE for a rising Q and
 1.03 ns to 1.09 ns for a falling Q, so the worst difference from the model was
-0.412 ns. Two planted model bugs must fail the comparison, and both do in the
+0.598 ns. Two planted model bugs must fail the comparison, and both do in the
 tests of the script. One inverts Q of column 9 and gives 240 of 256 bits
 equal. The other gives each read the bit of the read before and gives 128 of
 256 bits equal.
@@ -977,6 +1067,11 @@ The input capacitance of Section 2 comes from the input_cap bench, which no
 row judges, so a sign-off run does not run it. `make input_cap` runs it at tt
 into build/signoff/input_cap/, and doc/hand/input_cap.rst gives its hand
 check.
+
+The bank_input_cap and sae_edge benches run on the extracted bank and
+likewise stay out of the sign-off run. `make bank_input_cap` runs the first
+at all three corners, and `make sae_edge` runs the second at ss and -40 C,
+which takes about 15 minutes of one thread.
 
 -------------------------------------------------------------------------------
 10 Runs
@@ -1031,6 +1126,21 @@ The runs are given in the table below.
    * - ``signoff run signoff/resolution.toml``
      - signoff/resolution.toml
      - the current resolution of Section 7
+   * - ``signoff sim signoff/puf_sa.toml decision_wiring --corner ss
+       --at temp=-40 --at sae_ramp=0.1n,1.25n,1.5n,2n``
+     - signoff/puf_sa.toml
+     - the decision time against the SAE edge in Section 3.1
+   * - ``signoff sim signoff/puf_sa.toml decision --corner tt,ss,ff
+       --at temp=-40,125 --at sae_ramp=1.25n``
+     - signoff/puf_sa.toml
+     - the decision time with the 1.0 ns SAE edge at the extracted wiring
+       in Section 3.1, and DECISION_TIME in Section 9.3
+   * - ``make sae_edge``
+     - signoff/puf_sa.toml
+     - the driven SAE edge of the bank in Section 3.1
+   * - ``make bank_input_cap``
+     - signoff/puf_sa.toml
+     - the input capacitance of the bank pins in Section 8.2
 
 The pictures are drawn by ``make pictures``, which runs doc/datasheet.py in a
 virtual environment with the matplotlib of doc/requirements.txt, and

@@ -289,6 +289,11 @@ coverage.
    * - 6
      - release views with the lef, rebuilt and datasheet checks
      - R21
+   * - 6, repair
+     - the row decision_time_sae_edge, which holds the decision time at ss and
+       -40 C with SAE rising 1.0 ns from 10% to 90%, the edge that the
+       datasheet states
+     - R11, R22
    * - 7
      - device-by-device budget of the scan cell, scan and scan_idle rows of
        the chain

@@ -146,6 +146,23 @@ test decision-rise-slower {a 2 ns rise before a 1 ns fall gives 2 ns} -body {
             decision_ns 2.0 $bench_cases::time_tolerance
 } -result ok
 
+# A linear SAE ramp of 1.25 ns crosses 50% 0.625 ns after its foot and
+# 90% 0.5 ns later, so a time taken from either end would miss 2 ns by
+# more than the tolerance.
+test decision-ramp-rise-slower {a 2 ns rise after a 1.25 ns SAE ramp gives 2 ns} -body {
+    set deck [bench_cases::broken decision {^\.param sae_ramp  = 0\.1n$} \
+            {.param sae_ramp  = 1.25n}]
+    bench_cases::near [benchrun::run $deck {delay_rise 2n delay_fall 1n}] \
+            decision_ns 2.0 $bench_cases::time_tolerance
+} -result ok
+
+test decision-ramp-fall-slower {a 2 ns fall after a 1.25 ns SAE ramp gives 2 ns} -body {
+    set deck [bench_cases::broken decision {^\.param sae_ramp  = 0\.1n$} \
+            {.param sae_ramp  = 1.25n}]
+    bench_cases::near [benchrun::run $deck {delay_rise 1n delay_fall 2n}] \
+            decision_ns 2.0 $bench_cases::time_tolerance
+} -result ok
+
 test decision-inside-window {a 9.5 ns rise inside the 10 ns window is timed} -body {
     bench_cases::near [benchrun::run decision {delay_rise 9.5n delay_fall 1n}] \
             decision_ns 9.5 $bench_cases::time_tolerance

@@ -14,7 +14,7 @@ namespace eval ::verilog_cases {
     variable faults   [file join $root tests faults]
     variable cases    [file join $root tests cases verilog_compare]
     variable fixture  [file join $root tests fixtures verilog_compare run.log]
-    variable limit    1.321
+    variable limit    1.507
     variable sae_ns   25.05
     variable runs     0
     variable folders  {}
@@ -140,7 +140,7 @@ test verilog-clean {the clean model agrees with the transistor-level read} -body
 test verilog-clean-edges {the worst edge difference of the clean model is reported} -body {
     verilog_cases::check $verilog_cases::fixture
     verilog_cases::line edges
-} -result {edges         119 transistor-level, worst difference 0.412 ns at row 7 column 1 rise, limit 1.321 ns}
+} -result {edges         119 transistor-level, worst difference 0.598 ns at row 7 column 1 rise, limit 1.507 ns}
 
 test verilog-warnings {both models compile without a warning} -body {
     set image [file join [verilog_cases::folder] models.vvp]
@@ -212,13 +212,13 @@ test verilog-late-read {a model with Q one read late fails} -body {
 # Edge limit
 # ---------------------------------------------------------------------
 
-# The worst edge of the fixture is 0.412 ns from the model's.
+# The worst edge of the fixture is 0.598 ns from the model's.
 test verilog-limit-past {a limit 1 ps under the worst difference fails} -body {
-    verilog_cases::check -limit 0.411 $verilog_cases::fixture
-} -result {1 {verilog compare: FAIL row 7 column 1: model Q rise at 271.371 ns, transistor-level at 270.959 ns, 0.412 ns apart}}
+    verilog_cases::check -limit 0.597 $verilog_cases::fixture
+} -result {1 {verilog compare: FAIL row 7 column 1: model Q rise at 271.557 ns, transistor-level at 270.959 ns, 0.598 ns apart}}
 
 test verilog-limit-inside {a limit 1 ps over the worst difference passes} -body {
-    verilog_cases::check -limit 0.413 $verilog_cases::fixture
+    verilog_cases::check -limit 0.599 $verilog_cases::fixture
 } -result {0 {verilog compare: PASS}}
 
 test verilog-decision-past {model edges 2 ps past the limit of the fastest edge fail} -body {
@@ -229,41 +229,41 @@ test verilog-decision-inside {model edges 2 ps inside the limit of the fastest e
     verilog_cases::check -decision [verilog_cases::decision -2] $verilog_cases::fixture
 } -result {0 {verilog compare: PASS}}
 
-# The model edge of row 2, column 0 is at 96.371 ns.
+# The model edge of row 2, column 0 is at 96.557 ns.
 test verilog-late-edge-past {a transistor-level edge 2 ps later than the limit fails} -body {
     verilog_cases::check [verilog_cases::edited {
-        {column 0 rise 95.9796 ns} {column 0 rise 97.694 ns}}]
-} -result {1 {verilog compare: FAIL row 2 column 0: model Q rise at 96.371 ns, transistor-level at 97.694 ns, 1.323 ns apart}}
+        {column 0 rise 95.9796 ns} {column 0 rise 98.066 ns}}]
+} -result {1 {verilog compare: FAIL row 2 column 0: model Q rise at 96.557 ns, transistor-level at 98.066 ns, 1.509 ns apart}}
 
 test verilog-late-edge-inside {a transistor-level edge 2 ps inside the late limit passes} -body {
     verilog_cases::check [verilog_cases::edited {
-        {column 0 rise 95.9796 ns} {column 0 rise 97.690 ns}}]
+        {column 0 rise 95.9796 ns} {column 0 rise 98.062 ns}}]
 } -result {0 {verilog compare: PASS}}
 
 test verilog-early-edge-past {a transistor-level edge 2 ps earlier than the limit fails} -body {
     verilog_cases::check [verilog_cases::edited {
         {column 0 rise 95.9796 ns} {column 0 rise 95.048 ns}}]
-} -result {1 {verilog compare: FAIL row 2 column 0: model Q rise at 96.371 ns, transistor-level at 95.048 ns, 1.323 ns apart}}
+} -result {1 {verilog compare: FAIL row 2 column 0: model Q rise at 96.557 ns, transistor-level at 95.048 ns, 1.509 ns apart}}
 
 test verilog-early-edge-inside {a transistor-level edge 2 ps inside the early limit passes} -body {
     verilog_cases::check [verilog_cases::edited {
         {column 0 rise 95.9796 ns} {column 0 rise 95.052 ns}}]
 } -result {0 {verilog compare: PASS}}
 
-# The model edge of row 12, column 15 is at 446.371 ns.
+# The model edge of row 12, column 15 is at 446.557 ns.
 test verilog-worst-first {the worst edge is found when it comes first} -body {
     verilog_cases::check [verilog_cases::edited {
-        {column 0 rise 95.9796 ns}   {column 0 rise 97.571 ns}
-        {column 15 rise 445.967 ns}  {column 15 rise 447.371 ns}}]
+        {column 0 rise 95.9796 ns}   {column 0 rise 97.757 ns}
+        {column 15 rise 445.967 ns}  {column 15 rise 447.557 ns}}]
     verilog_cases::line edges
-} -result {edges         119 transistor-level, worst difference 1.200 ns at row 2 column 0 rise, limit 1.321 ns}
+} -result {edges         119 transistor-level, worst difference 1.200 ns at row 2 column 0 rise, limit 1.507 ns}
 
 test verilog-worst-last {the worst edge is found when it comes last} -body {
     verilog_cases::check [verilog_cases::edited {
-        {column 0 rise 95.9796 ns}   {column 0 rise 97.371 ns}
-        {column 15 rise 445.967 ns}  {column 15 rise 447.571 ns}}]
+        {column 0 rise 95.9796 ns}   {column 0 rise 97.557 ns}
+        {column 15 rise 445.967 ns}  {column 15 rise 447.757 ns}}]
     verilog_cases::line edges
-} -result {edges         119 transistor-level, worst difference 1.200 ns at row 12 column 15 rise, limit 1.321 ns}
+} -result {edges         119 transistor-level, worst difference 1.200 ns at row 12 column 15 rise, limit 1.507 ns}
 
 # ---------------------------------------------------------------------
 # Edges that do not pair
@@ -272,7 +272,7 @@ test verilog-worst-last {the worst edge is found when it comes last} -body {
 test verilog-missing-edge {a model edge with no transistor-level edge fails} -body {
     verilog_cases::check [verilog_cases::edited {
         "q_edge row 2 column 0 rise 95.9796 ns\n" ""}]
-} -result {1 {verilog compare: FAIL row 2 column 0: model Q rise at 96.371 ns has no transistor-level edge}}
+} -result {1 {verilog compare: FAIL row 2 column 0: model Q rise at 96.557 ns has no transistor-level edge}}
 
 test verilog-extra-edge {a transistor-level glitch with no model edge fails} -body {
     verilog_cases::check [verilog_cases::edited {

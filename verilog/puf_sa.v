@@ -10,7 +10,7 @@
 // next read. A rising SAE with RST high compares two grounded bitlines,
 // and the offset decides the bit, so the model gives x.
 module puf_sa #(
-    parameter real DECISION_TIME = 1.321
+    parameter real DECISION_TIME = 1.507
 ) (
     input  wire BL,
     input  wire BLB,

@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 module puf_sa_bank #(
-    parameter real DECISION_TIME = 1.321
+    parameter real DECISION_TIME = 1.507
 ) (
     input  wire [15:0] BL,
     input  wire [15:0] BLB,

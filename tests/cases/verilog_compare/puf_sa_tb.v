@@ -53,9 +53,9 @@ module puf_sa_tb;
         BL = 1'b1;
         #5     RST = 1'b0;
         #20    SAE = 1'b1;
-        #1.320 report("before_decision");
+        #1.506 report("before_decision");
         #0.002 report("after_decision");
-        #3.678 SAE = 1'b0;
+        #3.492 SAE = 1'b0;
                RST = 1'b1;
                BL  = 1'b0;
 

@@ -1,0 +1,24 @@
+* ---------------------------------------------------------------------
+* standin_header_high.spice    Kit models at tt with high wiring
+* ---------------------------------------------------------------------
+
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include @KIT@/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include @KIT@/libs.tech/combined/continuous/parameters_res_high.spice
+.include @KIT@/libs.tech/combined/continuous/parameters_cap_high.spice
+.include @KIT@/libs.tech/combined/continuous/models_global.spice
+.include @KIT@/libs.tech/combined/continuous/models_fet.spice
+.include @KIT@/libs.tech/combined/continuous/models_bjt.spice
+.include @KIT@/libs.tech/combined/continuous/models_diodes.spice
+.include @KIT@/libs.tech/combined/continuous/models_resistors.spice
+.include @KIT@/libs.tech/combined/continuous/models_capacitors.spice
+.include @KIT@/libs.tech/combined/corners/tt.spice
+.include @KIT@/libs.tech/combined/corners/tt/specialized_cells.spice
+.include @KIT@/libs.tech/combined/rescap/res_high__cap_high.spice
+.include @KIT@/libs.tech/combined/rescap/res_high__cap_high__lin.spice
+.temp 27
+.param vdd=1.8

@@ -42,13 +42,13 @@ The pair-balance check compares the nets of each matched pair in the extracted n
 
     make balance
 
-signoff applies no wiring-capacitance corner to the netlist that Magic extracts, so the command bench `decision_wiring` scales every wiring capacitor of that netlist by factors taken from the kit's OpenRCX max and min rule files and runs the decision deck on the copy. The project's row `decision_time_wiring` holds it to the decision-time limit (layout report, Section 6). At tt the factor is 1.0, so that row must read exactly as `decision_time`. The command below checks this on the values of the last full sign-off run and then prints the factors per layer and per net.
+signoff applies no wiring-capacitance corner to the netlist that Magic extracts, so the command bench `decision_wiring` scales every wiring capacitor of that netlist by factors taken from the kit's OpenRCX max and min rule files and runs the decision deck on the copy. The project's row `decision_time_wiring` holds it to the decision-time limit (layout report, Section 6). At tt the factor is 1.0, so that row must read exactly as `decision_time`. The project's row `decision_time_sae_edge` runs the same bench at ss and -40 C with SAE rising as a linear ramp of 1.25 ns, which is 1.0 ns from 10% to 90%, the slowest SAE edge that the datasheet allows (datasheet Section 3.1). The command below checks the unity of the wiring rows on the values of the last full sign-off run and then prints the factors per layer and per net.
 
     make wiring
 
 `make lef` writes the LEF views of puf_sa and the bank into `build/lef/` from the built GDS, and the sign-off run compares them with the committed copies in `lef/`. `make verilog` runs the committed pattern of the model array through the behavioural bank model in Icarus Verilog and compares every Q and every Q edge with the array bench's read at tt in the last sign-off run. `make datasheet` writes the specification table from the last sign-off run into `build/datasheet/` and fails if it differs from the table in `doc/datasheet.rst`. A figure alone in its cell may differ by one unit of its last decimal, because the project CI run of the release views printed a bank rail drop of 0.8106 % where the sign-off run behind the datasheet printed 0.8107 % (array report, Section 8); every other difference fails. `make pictures` draws the datasheet pictures into `build/datasheet/pictures/` with matplotlib from a virtual environment under `build/venv/`, and `make pictures PICTURES=doc/pictures` renews the committed copies.
 
-Two benches run outside CI. `make resolution` finds the current resolution of puf_sa at tt and ss by bisection over 40 mismatch samples (`doc/resolution.rst`), and `make input_cap` measures the input capacitance of BL, BLB, RST and SAE at tt (`doc/hand/input_cap.rst`). The crossings of the supply, temperature, process and passives ranges run with `signoff run signoff/crossings.toml` (`doc/crossings.rst`).
+Four benches run outside CI. `make resolution` finds the current resolution of puf_sa at tt and ss by bisection over 40 mismatch samples (`doc/resolution.rst`), and `make input_cap` measures the input capacitance of BL, BLB, RST and SAE at tt (`doc/hand/input_cap.rst`). `make bank_input_cap` measures that of the bank's RST and SAE pins on the extracted bank at tt, ss and ff (`doc/hand/bank_input_cap.rst`), and `make sae_edge` drives the bank's SAE pin from two sky130_fd_sc_hd__buf_16 at ss and -40 C with the wiring capacitors at the kit's high side and prints the SAE edge at the columns (`doc/hand/sae_edge.rst`). The crossings of the supply, temperature, process and passives ranges run with `signoff run signoff/crossings.toml` (`doc/crossings.rst`).
 
 `make layout` builds only the GDS files. The build step of a planted fault makes only the GDS files that its check reads, for example `make -j4 build/gds/puf_sa.gds`. `.ci/run` runs `make`, then `make balance`, `make wiring`, `make verilog`, `make datasheet` and `make pictures`, then `make test`, prints `signoff/pending`, and fails unless the sign-off verdict is PASS or OPEN, every check passes and the own tests pass with no case skipped. The own tests run last because the cases on the extracted puf_sa need the build. It runs with an empty HOME.
 
