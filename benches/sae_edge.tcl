@@ -36,13 +36,6 @@ proc sae_edge::Fail {kind message} {
     return -code error -errorcode [list SAE_EDGE $kind] $message
 }
 
-proc sae_edge::Environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        Fail ENVIRONMENT "$name is not set, so the bench is not under signoff sim"
-    }
-    return $::env($name)
-}
-
 proc sae_edge::standard_cells {} {
     variable cells_path
     foreach name {PDK_ROOT PDK} {
@@ -291,9 +284,9 @@ proc sae_edge::run {{command ngspice} {channel stdout} {ratios {}}} {
     variable title
     variable figures
 
-    set header  [file normalize [Environment SIGNOFF_HEADER]]
-    set netlist [file normalize [Environment SIGNOFF_NETLIST]]
-    set folder  [file normalize [Environment SIGNOFF_DIR]]
+    set header  [file normalize [decision_wiring::Environment SIGNOFF_HEADER]]
+    set netlist [file normalize [decision_wiring::Environment SIGNOFF_NETLIST]]
+    set folder  [file normalize [decision_wiring::Environment SIGNOFF_DIR]]
     if {![file isdirectory $folder]} {
         Fail ENVIRONMENT "SIGNOFF_DIR $folder is not a folder"
     }
