@@ -42,7 +42,7 @@ The pair-balance check compares the nets of each matched pair in the extracted n
 
     make balance
 
-signoff applies no wiring-capacitance corner to the netlist that Magic extracts, so the command bench `decision_wiring` scales every wiring capacitor of that netlist by factors taken from the kit's OpenRCX max and min rule files and runs the decision deck on the copy. The project's row `decision_time_wiring` holds it to the decision-time limit (layout report, Section 6). At tt the factor is 1.0, so that row must read exactly as `decision_time`. The project's row `decision_time_sae_edge` runs the same bench at ss and -40 C with SAE rising as a linear ramp of 1.25 ns, which is 1.0 ns from 10% to 90%, the slowest SAE edge that the datasheet allows (datasheet Section 3.1). The command below checks the unity of the wiring rows on the values of the last full sign-off run and then prints the factors per layer and per net.
+signoff applies no wiring-capacitance corner to the netlist that Magic extracts, so the command bench `decision_wiring` scales every wiring capacitor of that netlist by factors taken from the kit's OpenRCX max and min rule files and runs the decision deck on the copy. The project's row `decision_time_wiring` holds it to the decision-time limit (layout report, Section 6). At tt the factor is 1.0, so that row must read exactly as `decision_time`. The project's row `decision_time_sae_edge` runs the same bench at ss and -40 C with SAE rising as a linear ramp of 1.25 ns, which is 1.0 ns from 10% to 90%, the slowest SAE edge that the datasheet allows (datasheet Section 3.1). The command below checks that decision_time_wiring reads as decision_time at tt on the values of the last full sign-off run and then prints the factors per layer and per net.
 
     make wiring
 
